@@ -1,0 +1,44 @@
+.subckt comparator vdd vss inp inm clk out
+
+* input pair, gm/ID 22 at 10 uA each when evaluation starts, 69 um2 each for offset
+xn_inp dp inp tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
+xn_inm dm inm tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
+
+* clocked tail, about 21 uA at gm/ID 3 when evaluation starts, none while clk is low
+* it is kept long so that the pair integrates before the latch regenerates
+xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
+
+* regenerative latch, gm/ID 10 (n) and 8 (p) at 10 uA
+xn_latch_m outm outp dp vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 nf=1 ad=0.33 as=0.33 pd=2.84 ps=2.84
+xn_latch_p outp outm dm vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.5 nf=1 ad=0.33 as=0.33 pd=2.84 ps=2.84
+xp_latch_m outm outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.62 l=0.5 nf=1 ad=0.76 as=0.76 pd=5.82 ps=5.82
+xp_latch_p outp outm vdd vdd sky130_fd_pr__pfet_01v8 w=2.62 l=0.5 nf=1 ad=0.76 as=0.76 pd=5.82 ps=5.82
+
+* precharge while clk is low, switches
+xp_pre_outm outm clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_pre_outp outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_pre_dp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_pre_dm dm clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* equal inverters on both latch outputs, so that the load does not depend on the held state
+xp_buf_m set outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_buf_m set outm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp_buf_p reset outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_buf_p reset outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* nor set-reset latch, logic sizes
+* outm falls when inp is above inm, which sets out
+xp_q_a q_mid reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_q_b out outb q_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_q_a out reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn_q_b out outb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp_qb_a qb_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_qb_b outb out qb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_qb_a outb set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn_qb_b outb out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* wire loads, estimates
+cw_outm outm vss 5f
+cw_outp outp vss 5f
+cw_out out vss 5f
+.ends

@@ -1,0 +1,36 @@
+.subckt ota_lna vdd vss inp inn out ib comp
+
+* bias
+xp_bias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xp_tail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=4 nf=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
+
+* input pair, own n-well at the tail
+xm_inn_1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inn_2 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inn_3 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inn_4 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inn_5 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inn_6 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_1 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_3 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_4 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_5 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm_inp_6 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+
+* mirror load
+xn_load_d d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=8 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xn_load_o n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=8 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* second stage
+xn_drive out n1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp_source out ib vdd vdd sky130_fd_pr__pfet_01v8 w=52.5 l=4 nf=1 ad=15.225 as=15.225 pd=105.58 ps=105.58
+
+* miller compensation
+xr_zero n1 cz vss sky130_fd_pr__res_high_po_0p35 l=30
+xc_comp cz out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* reset compensation
+xc_reset cz cr sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+xn_reset cr comp out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends

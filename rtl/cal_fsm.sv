@@ -1,0 +1,122 @@
+module cal_fsm #(
+    parameter int INIT_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 14,
+    parameter int SHORT_CYCLES = 8,
+    parameter int RELEASE_CYCLES = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp_out,
+    output logic       vcm_precharge,
+    output logic       cal_short,
+    output logic       cal_reset,
+    output logic       cal_search,
+    output logic [4:0] trim,
+    output logic       cmp_clk,
+    output logic       cal_done
+);
+
+    typedef enum logic [2:0] {
+        INIT,
+        SETTLE,
+        COMPARE,
+        DECIDE,
+        OPEN_SHORT,
+        OPEN_RESET,
+        DONE
+    } state_t;
+
+    state_t     state;
+    logic [4:0] count;
+    logic [2:0] bit_index;
+    logic       reset_hold;
+
+    // search, release and done
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= INIT;
+            count         <= 5'd0;
+            bit_index     <= 3'd4;
+            trim          <= 5'b10000;
+            vcm_precharge <= 1'b1;
+            cal_short     <= 1'b0;
+            reset_hold    <= 1'b0;
+            cal_search    <= 1'b0;
+            cal_done      <= 1'b0;
+        end else begin
+            case (state)
+                INIT: begin
+                    vcm_precharge <= 1'b0;
+                    cal_short     <= 1'b1;
+                    reset_hold    <= 1'b1;
+                    cal_search    <= 1'b1;
+                    if (count == 5'(INIT_CYCLES - 1)) begin
+                        count <= 5'd0;
+                        state <= COMPARE;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (count == 5'(SETTLE_CYCLES - 1)) begin
+                        count <= 5'd0;
+                        state <= COMPARE;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                COMPARE: state <= DECIDE;
+
+                // cmp_out high means vout above vmid, so the trial bit is cleared
+                DECIDE: begin
+                    if (cmp_out) trim[bit_index] <= 1'b0;
+                    if (bit_index == 3'd0) begin
+                        cal_search <= 1'b0;
+                        cal_short  <= 1'b0;
+                        state      <= OPEN_SHORT;
+                    end else begin
+                        trim[bit_index - 3'd1] <= 1'b1;
+                        bit_index              <= bit_index - 3'd1;
+                        state                  <= SETTLE;
+                    end
+                end
+
+                OPEN_SHORT: begin
+                    if (count == 5'(SHORT_CYCLES - 1)) begin
+                        count      <= 5'd0;
+                        reset_hold <= 1'b0;
+                        state      <= OPEN_RESET;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                OPEN_RESET: begin
+                    if (count == 5'(RELEASE_CYCLES - 1)) begin
+                        count    <= 5'd0;
+                        cal_done <= 1'b1;
+                        state    <= DONE;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                default: state <= DONE;
+            endcase
+        end
+    end
+
+    // comparator clock and reset release on the falling edge, away from the CPU's rising edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmp_clk   <= 1'b0;
+            cal_reset <= 1'b0;
+        end else begin
+            cmp_clk   <= (state == COMPARE);
+            cal_reset <= reset_hold;
+        end
+    end
+
+endmodule
