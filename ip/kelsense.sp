@@ -14,6 +14,7 @@ xinv_short cal_short vss vss vdd vdd short_b sky130_fd_sc_hd__inv_1
 xbuf_reset cal_reset vss vss vdd vdd reset sky130_fd_sc_hd__buf_1
 xinv_reset cal_reset vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
 xbuf_search cal_search vss vss vdd vdd search sky130_fd_sc_hd__buf_1
+xinv_search cal_search vss vss vdd vdd search_b sky130_fd_sc_hd__inv_1
 xbuf_pre vcm_precharge vss vss vdd vdd pre sky130_fd_sc_hd__buf_1
 xinv_pre vcm_precharge vss vss vdd vdd pre_b sky130_fd_sc_hd__inv_1
 xbuf_t4 trim4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_1
@@ -32,7 +33,7 @@ xbuf_clk cmp_clk vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xbias vdd vss pre pre_b vcm ib_lna ib_st2 ib_dac bias
 xlna vdd vss inp inn vcm lna_out ib_lna short short_b reset reset_b lna
 xst2 vdd vss lna_out vcm sum vout ib_st2 stage2
-xdac vdd vss sum ib_dac t4 t4_b t3 t3_b t2 t2_b t1 t1_b t0 t0_b search trim_dac
+xdac vdd vss sum ib_dac t4 t4_b t3 t3_b t2 t2_b t1 t1_b t0 t0_b search search_b trim_dac
 xcmp vdd vss vout vmid clk cmp_raw comparator
 xbuf_out cmp_raw vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_1
 
