@@ -1,8 +1,21 @@
 .subckt comparator vdd vss inp inm clk out
 
+* equal rc on both inputs, 100 kohm and 2 pF
+* the kickback of the input pair then lands on equal local capacitors and stays common mode
+xr_inp_1 inp inp_r1 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inp_2 inp_r1 inp_r2 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inp_3 inp_r2 inp_r3 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inp_4 inp_r3 gate_p vss sky130_fd_pr__res_high_po_0p69 l=52
+xc_inp gate_p vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xr_inm_1 inm inm_r1 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inm_2 inm_r1 inm_r2 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inm_3 inm_r2 inm_r3 vss sky130_fd_pr__res_high_po_0p69 l=52
+xr_inm_4 inm_r3 gate_m vss sky130_fd_pr__res_high_po_0p69 l=52
+xc_inm gate_m vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 * input pair, gm/ID 22 at 10 uA each when evaluation starts, 69 um2 each for offset
-xn_inp dp inp tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
-xn_inm dm inm tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
+xn_inp dp gate_p tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
+xn_inm dm gate_m tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
 
 * clocked tail, about 21 uA at gm/ID 3 when evaluation starts, none while clk is low
 * it is kept long so that the pair integrates before the latch regenerates

@@ -1,128 +1,7 @@
 .include ota_lna.sp
+.include lna_network.sp
 
 .subckt lna vdd vss inp inn vcm out ib cal_short cal_short_b cal_reset cal_reset_b
-
-* amplifier
 xota vdd vss noninv inv out ib reset_gate ota_lna
-
-* input capacitors, 40 unit cells each
-xc_in_n_1 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_2 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_3 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_4 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_5 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_6 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_7 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_8 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_9 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_10 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_11 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_12 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_13 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_14 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_15 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_16 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_17 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_18 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_19 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_20 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_21 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_22 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_23 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_24 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_25 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_26 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_27 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_28 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_29 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_30 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_31 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_32 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_33 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_34 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_35 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_36 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_37 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_38 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_39 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_n_40 inn inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_1 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_2 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_3 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_4 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_5 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_6 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_7 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_8 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_9 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_10 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_11 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_12 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_13 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_14 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_15 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_16 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_17 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_18 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_19 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_20 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_21 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_22 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_23 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_24 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_25 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_26 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_27 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_28 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_29 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_30 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_31 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_32 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_33 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_34 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_35 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_36 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_37 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_38 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_39 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_in_p_40 inp noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* feedback and reference capacitors, one unit cell each
-xc_fb out inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc_ref vcm noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* pseudo-resistors
-xn_ps_fb_a out pseudo_gate ps_fb vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_fb_b ps_fb pseudo_gate inv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_ref_a vcm pseudo_gate ps_ref vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_ref_b ps_ref pseudo_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* pseudo-resistor gate bias
-xp_ps_1 ps_1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_1 ps_1 ps_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xn_ps_2 ps_2 ps_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp_ps_2 ps_2 ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
-xp_ps_3 replica_drain ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_follower vdd replica_drain pseudo_gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_follower_sink_a pseudo_gate ps_1 follower_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_follower_sink_b follower_sink ps_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_replica replica_drain pseudo_gate vcm vcm sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-
-* input short
-xn_short inp cal_short inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_short inp cal_short_b inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* feedback reset
-xn_reset_fb out reset_gate inv vcm sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* slow release of the reset switches
-xp_release reset_gate cal_reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_release reset_gate cal_reset_b starve vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_starve starve ps_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xc_release reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* wire loads, estimates
-cw_inv inv vss 20f
-cw_noninv noninv vss 20f
+xnetwork vdd vss inp inn vcm out inv noninv ib reset_gate cal_short cal_short_b cal_reset_b lna_network
 .ends

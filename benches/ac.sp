@@ -1,0 +1,26 @@
+kelsense ac: differential gain of the whole channel in run, trim at mid-code
+.include ../ip/kelsense.sp
+.param ac_diff=1 ac_cm=0 ac_supply=0 electrode_offset=50m
+.param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
+.include fixture_static.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+op
+ac dec 20 0.01 10k
+let gain = db(v(vout))
+
+meas ac gain_20hz_db find gain at=20
+meas ac gain_1k_db find gain at=1k
+meas ac gain_5k_db find gain at=5k
+meas ac band_min min gain from=20 to=5k
+meas ac band_max max gain from=20 to=5k
+let corner_level = gain_1k_db - 3
+meas ac hp_corner_hz when gain=corner_level rise=1
+
+* the band's lowest and highest gain, both held to the row
+echo "gain_db = $&band_min"
+echo "gain_db = $&band_max"
+.endc
+.end

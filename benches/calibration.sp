@@ -1,0 +1,86 @@
+kelsense calibration: power-up, reset release, search and release under the disturbed supply
+.include ../ip/kelsense.sp
+.param electrode_offset=50m tone=0 tone_start=1
+.param t_release=40.25u timer_level=10m timer_delay=0 static_run=0
+.param final4=1 final3=0 final2=0 final1=0 final0=0
+.include fixture_logic.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+
+* the seed places a timer edge of either polarity inside the opening of cal_reset
+* cal_reset falls at the clock's falling edge 89.5 us after the first rising edge that follows t_release
+let t_open = 130u
+let sample = $rndseed - 1
+let position = sample - 4*floor(sample/4)
+let polarity = floor(sample/4) - 2*floor(sample/8)
+let t_edge = t_open + 150n + position*250n
+let timer_delay = t_edge - 10u*polarity - 20u*floor((t_edge - 10u*polarity)/20u)
+alterparam timer_delay = $&timer_delay
+reset
+
+tran 5n 165u 0 50n
+meas tran t_release_meas when v(rst_n)=0.9 rise=1
+meas tran t_done when v(cal_done)=0.9 rise=1
+let cal_time_us = (t_done - t_release_meas)*1e6
+meas tran t_reset_fall when v(cal_reset)=0.9 fall=1
+let timer_edge_ns = (t_edge - t_reset_fall)*1e9
+let timer_rising = 1 - polarity
+
+* error before trim: mid-code with the search cell on gives no dac current
+meas tran untrimmed find v(vout) at=55.9u
+meas tran mid_untrimmed find v(vmid) at=55.9u
+let untrimmed_mv = (untrimmed - mid_untrimmed)*1e3
+
+* offset after calibration, averaged over ten clock cycles
+let error = v(vout) - v(vmid)
+meas tran offset_tran avg error from=150u to=160u
+meas tran idd avg i(vsupply) from=150u to=160u
+let idd_ua = -idd*1e6
+meas tran vcm_release find v(xdut.vcm) at=41u
+meas tran vcm_done find v(xdut.vcm) at=150u
+let vcm_drift_mv = (vcm_done - vcm_release)*1.8e3
+
+meas tran code4 find v(fsm_t4) at=160u
+meas tran code3 find v(fsm_t3) at=160u
+meas tran code2 find v(fsm_t2) at=160u
+meas tran code1 find v(fsm_t1) at=160u
+meas tran code0 find v(fsm_t0) at=160u
+let final4 = code4 gt 0.9
+let final3 = code3 gt 0.9
+let final2 = code2 gt 0.9
+let final1 = code1 gt 0.9
+let final0 = code0 gt 0.9
+let code = 16*final4 + 8*final3 + 4*final2 + 2*final1 + final0
+
+let offset_tran_mv = offset_tran*1e3
+let offset_tran_abs = abs(offset_tran_mv)
+echo "cal_time_us = $&cal_time_us"
+echo "offset_tran_mv = $&offset_tran_mv"
+echo "idd_ua = $&idd_ua"
+echo "code = $&code"
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "vcm_drift_mv = $&vcm_drift_mv"
+echo "timer_edge_ns = $&timer_edge_ns"
+echo "timer_rising = $&timer_rising"
+set offset_tran_abs = "$&offset_tran_abs"
+
+* settled run state: the final code held, the pseudo-resistors' leakage fully developed
+alterparam final4 = $&final4
+alterparam final3 = $&final3
+alterparam final2 = $&final2
+alterparam final1 = $&final1
+alterparam final0 = $&final0
+alterparam static_run = 1
+reset
+op
+let offset_settled_mv = (v(vout) - v(vmid))*1e3
+let offset_mv = $offset_tran_abs
+if abs(offset_settled_mv) > offset_mv
+  let offset_mv = abs(offset_settled_mv)
+end
+echo "offset_settled_mv = $&offset_settled_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

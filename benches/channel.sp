@@ -1,0 +1,39 @@
+kelsense channel: self-calibration under the disturbed supply, then a 1 mV tone at 1 kHz
+.include ../ip/kelsense.sp
+.param electrode_offset=50m tone=1m tone_start=150u
+.param t_release=40.25u timer_level=10m timer_delay=3.3u static_run=0
+.param final4=1 final3=0 final2=0 final1=0 final0=0
+.include fixture_logic.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+save v(vout) v(cal_done) v(rst_n) v(fsm_t4) v(fsm_t3) v(fsm_t2) v(fsm_t1) v(fsm_t0)
+tran 20n 1.65m 0 100n
+
+meas tran t_release_meas when v(rst_n)=0.9 rise=1
+meas tran t_done when v(cal_done)=0.9 rise=1
+let cal_time_us = (t_done - t_release_meas)*1e6
+
+* tone amplitude over one whole period, half a millisecond after the tone starts
+let tone_sin = v(vout)*sin(2*pi*1k*(time - 150u))
+let tone_cos = v(vout)*cos(2*pi*1k*(time - 150u))
+meas tran sin_part integ tone_sin from=650u to=1650u
+meas tran cos_part integ tone_cos from=650u to=1650u
+let amplitude = 2*sqrt(sin_part^2 + cos_part^2)/1m
+let tone_gain_db = 20*log10(amplitude/1m)
+meas tran out_mean avg v(vout) from=650u to=1650u
+
+meas tran code4 find v(fsm_t4) at=160u
+meas tran code3 find v(fsm_t3) at=160u
+meas tran code2 find v(fsm_t2) at=160u
+meas tran code1 find v(fsm_t1) at=160u
+meas tran code0 find v(fsm_t0) at=160u
+let code = 16*(code4 gt 0.9) + 8*(code3 gt 0.9) + 4*(code2 gt 0.9) + 2*(code1 gt 0.9) + (code0 gt 0.9)
+
+echo "tone_gain_db = $&tone_gain_db"
+echo "cal_time_us = $&cal_time_us"
+echo "code = $&code"
+echo "out_mean_v = $&out_mean"
+.endc
+.end

@@ -1,0 +1,26 @@
+kelsense cmrr: common-mode against differential gain at 50 Hz
+.include ../ip/kelsense.sp
+.param ac_diff=1 ac_cm=0 ac_supply=0 electrode_offset=50m
+.param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
+.include fixture_static.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+op
+ac lin 3 40 60
+let signal = mag(v(vout))
+meas ac signal_50 find signal at=50
+
+alterparam ac_diff=0
+alterparam ac_cm=1
+reset
+op
+ac lin 3 40 60
+let common = mag(v(vout))
+meas ac common_50 find common at=50
+
+let cmrr_50_db = 20*log10(signal_50/common_50)
+echo "cmrr_50_db = $&cmrr_50_db"
+.endc
+.end

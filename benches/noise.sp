@@ -1,0 +1,35 @@
+kelsense noise: input-referred noise of the whole channel in run, and the noise frozen at the release of cal_reset
+.include ../ip/kelsense.sp
+.param ac_diff=1 ac_cm=0 ac_supply=0 electrode_offset=50m
+.param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
+.include fixture_static.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+op
+noise v(vout) velectrode_diff dec 20 10 5k 1000
+let vn_uvrms = inoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+print all > noise_run.txt
+
+* reset configuration: the noise on the amplifier's inputs is held when cal_reset opens
+alterparam state_short=1
+alterparam state_reset=1
+alterparam state_search=1
+reset
+op
+noise v(xdut.xlna.inv, xdut.xlna.noninv) velectrode_diff dec 20 1 100meg
+let reset_noise_uvrms = onoise_total*1e6
+
+* estimate: the held noise returns at vout times the noise gain (cin + cf + cp)/cf and stage 2's gain
+* cin, cf and the amplifier's input capacitance cp as drawn in lna_network.sp and ota_lna.sp
+let cin = 20e-12
+let cf = 0.5e-12
+let cp = 1.67e-12
+let stage2_gain = 5
+let frozen_noise_mv = onoise_total*stage2_gain*(cin + cf + cp)/cf*1e3
+echo "reset_noise_uvrms = $&reset_noise_uvrms"
+echo "frozen_noise_mv = $&frozen_noise_mv"
+.endc
+.end

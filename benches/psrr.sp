@@ -1,0 +1,34 @@
+kelsense psrr: supply to output against the signal gain, referred to the input
+.include ../ip/kelsense.sp
+.param ac_diff=1 ac_cm=0 ac_supply=0 electrode_offset=50m
+.param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
+.include fixture_static.sp
+
+.control
+set num_threads=1
+option gmin=1e-15
+op
+ac dec 20 100 200k
+let signal = mag(v(vout))
+meas ac signal_1k find signal at=1k
+meas ac signal_100k find signal at=100k
+
+alterparam ac_diff=0
+alterparam ac_supply=1
+reset
+op
+ac dec 20 100 200k
+let supply_gain = mag(v(vout))
+let vcm_gain = mag(v(xdut.vcm))
+meas ac supply_1k find supply_gain at=1k
+meas ac supply_100k find supply_gain at=100k
+meas ac vcm_1k find vcm_gain at=1k
+
+let psrr_1k_db = 20*log10(signal_1k/supply_1k)
+let psrr_100k_db = 20*log10(signal_100k/supply_100k)
+let vcm_supply_1k_db = 20*log10(vcm_1k)
+echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_100k_db = $&psrr_100k_db"
+echo "vcm_supply_1k_db = $&vcm_supply_1k_db"
+.endc
+.end

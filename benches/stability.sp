@@ -1,0 +1,106 @@
+kelsense stability: loop gain of every feedback amplifier by tian's double injection, in run and in calibration
+.include ../ip/kelsense.sp
+.param reset_state=0
+
+* supply and electrodes
+vsupply supply 0 {vdd}
+rsupply supply vdd 2
+velectrode electrode 0 {vdd/2}
+relectrode_p electrode inp 10k
+relectrode_n electrode inn 10k
+
+* adc reference and load
+vreference_mid reference_mid 0 {vdd/2}
+rreference_mid reference_mid vmid 10k
+creference_mid vmid 0 10p
+xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* logic held in run (reset_state 0) or in the reset of calibration (reset_state 1), code 16
+vshort short 0 {vdd*reset_state}
+vshort_b short_b 0 {vdd*(1-reset_state)}
+vreset_b reset_b 0 {vdd*(1-reset_state)}
+vsearch search 0 {vdd*reset_state}
+vsearch_b search_b 0 {vdd*(1-reset_state)}
+vprecharge precharge 0 0
+vprecharge_b precharge_b 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* the blocks wired as in kelsense.sp, each amplifier split from its feedback at its output
+xbias vdd 0 precharge precharge_b vcm_spare ib_lna ib_st2 ib_dac bias
+xbuffer vdd 0 xbias.vbp xbias.filt vcm buf_amp vcm_buffer
+vprobe_buf buf_amp vcm dc 0 ac 0
+iprobe_buf 0 buf_amp dc 0 ac 0
+
+xlna_ota vdd 0 noninv inv lna_amp ib_lna reset_gate ota_lna
+vprobe_lna lna_amp lna_out dc 0 ac 0
+iprobe_lna 0 lna_amp dc 0 ac 0
+xlna_network vdd 0 inp inn vcm lna_out inv noninv ib_lna reset_gate short short_b reset_b lna_network
+
+xst2_ota vdd 0 lna_out sum st2_amp ib_st2 ota_stage2
+vprobe_st2 st2_amp vout dc 0 ac 0
+iprobe_st2 0 st2_amp dc 0 ac 0
+xst2_feedback vout sum vcm 0 stage2_feedback
+
+xdac vdd 0 sum ib_dac high low low high low high low high low high search search_b trim_dac
+xcmp vdd 0 vout vmid low comparator_out comparator
+
+* wire loads, estimates as in kelsense.sp
+cw_vcm vcm 0 50f
+cw_lna_out lna_out 0 20f
+cw_sum sum 0 20f
+cw_vout vout 0 30f
+cw_ib_lna ib_lna 0 10f
+cw_ib_st2 ib_st2 0 10f
+cw_ib_dac ib_dac 0 10f
+
+.control
+set num_threads=1
+option gmin=1e-15
+
+* run: lna, stage 2 and the vcm buffer at its run load; calibration: lna in reset, buffer at cin
+foreach state 0 1
+  if $state = 1
+    alterparam reset_state=1
+    reset
+    set loops = ( lna buf )
+  else
+    set loops = ( lna st2 buf )
+  end
+  op
+  foreach loop $loops
+    set load = vcm
+    strcmp is_lna "$loop" "lna"
+    if $is_lna = 0
+      set load = lna_out
+    end
+    strcmp is_st2 "$loop" "st2"
+    if $is_st2 = 0
+      set load = vout
+    end
+
+    alter @vprobe_{$loop}[acmag]=1
+    ac dec 40 10 100meg
+    let loop_voltage = -v({$loop}_amp)/v({$load})
+    set voltage_plot = $curplot
+    alter @vprobe_{$loop}[acmag]=0
+    alter @iprobe_{$loop}[acmag]=1
+    ac dec 40 10 100meg
+    alter @iprobe_{$loop}[acmag]=0
+    let loop_current = (1 - i(vprobe_{$loop}))/i(vprobe_{$loop})
+    let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
+    let loop_db = db(loop_gain)
+    let loop_phase = 180*cph(loop_gain)/pi
+    meas ac crossover_hz when loop_db=0 fall=1
+    meas ac phase_at_crossover find loop_phase at=crossover_hz
+    let margin = 180 + phase_at_crossover
+    if $state = 1
+      echo "pm_reset_deg = $&margin"
+    else
+      echo "pm_deg = $&margin"
+    end
+    echo "crossover_{$loop}_{$state}_hz = $&crossover_hz"
+  end
+end
+.endc
+.end
