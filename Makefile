@@ -1,11 +1,18 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 GMID_DEVICES := nfet_01v8 pfet_01v8
 GMID_PROCESSES := tt ss ff
 GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/gmid/$(d)_$(p).csv))
 
-.PHONY: all gmid cosim test clean
+SIGNOFF ?= signoff
+CONFIG := signoff/kelsense.toml
+
+.PHONY: all setup gmid cosim main test check blocks clean
 
 all: gmid cosim
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 gmid: $(GMID_TABLES)
 
@@ -21,8 +28,38 @@ build/cosim/cal_fsm.so: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	cd build/cosim && ngspice -b vlnggen -- --top-module cal_fsm_cosim ../../rtl/cal_fsm.sv ../../rtl/cal_fsm_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
+# the whole channel at the typical corner: calibration, then the 1 kHz tone
+main: setup gmid cosim
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt_1v80_27c
+
 test: gmid cosim
 	$(PYTHON) -m pytest -q tests
+
+# everything that CI runs: the build, the unit tests and the whole sign-off
+check: setup gmid cosim
+	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending:"; cat signoff/pending
+	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
+
+# block benches outside CI at the three corners; the record is committed
+CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
+BLOCK_BENCHES := stage2_step stage2_loop trim_reach lna_stability vcm_buffer_stability bias_startup
+
+blocks:
+	@mkdir -p build doc/records && ln -sfn ../ip build/ip
+	@{ echo "# block benches at the corners, written by make blocks"; \
+	for corner in $(CORNERS); do \
+	  folder=build/blocks/$$corner; mkdir -p $$folder; \
+	  $(PYTHON) benches/blocks/corner.py $$corner > $$folder/corner.spice || exit 1; \
+	  for bench in $(BLOCK_BENCHES); do \
+	    cp benches/blocks/$$bench.sp $$folder/; \
+	    (cd $$folder && ngspice -b $$bench.sp > $$bench.log 2>&1); \
+	    if grep -Eq '^Error|rror:|failed' $$folder/$$bench.log; then echo "$$bench $$corner: ERROR, see $$folder/$$bench.log"; exit 1; fi; \
+	    echo "$$bench $$corner: $$(grep -E '^[a-z_]+ += ' $$folder/$$bench.log | awk '{printf "%s=%.4g ", $$1, $$3}')"; \
+	  done; \
+	done; } | tee doc/records/blocks.txt; test $${PIPESTATUS[0]} -eq 0
 
 clean:
 	rm -rf build

@@ -55,7 +55,6 @@ let final0 = code0 gt 0.9
 let code = 16*final4 + 8*final3 + 4*final2 + 2*final1 + final0
 
 let offset_tran_mv = offset_tran*1e3
-let offset_tran_abs = abs(offset_tran_mv)
 echo "cal_time_us = $&cal_time_us"
 echo "offset_tran_mv = $&offset_tran_mv"
 echo "idd_ua = $&idd_ua"
@@ -64,7 +63,7 @@ echo "untrimmed_mv = $&untrimmed_mv"
 echo "vcm_drift_mv = $&vcm_drift_mv"
 echo "timer_edge_ns = $&timer_edge_ns"
 echo "timer_rising = $&timer_rising"
-set offset_tran_abs = "$&offset_tran_abs"
+set offset_tran = "$&offset_tran_mv"
 
 * settled run state: the final code held, the pseudo-resistors' leakage fully developed
 alterparam final4 = $&final4
@@ -76,11 +75,12 @@ alterparam static_run = 1
 reset
 op
 let offset_settled_mv = (v(vout) - v(vmid))*1e3
-let offset_mv = $offset_tran_abs
-if abs(offset_settled_mv) > offset_mv
-  let offset_mv = abs(offset_settled_mv)
-end
+let offset_tran_mv = $offset_tran
 echo "offset_settled_mv = $&offset_settled_mv"
-echo "offset_mv = $&offset_mv"
+
+* measure.py reports the worse of the two as offset_mv
+set wr_singlescale
+set wr_vecnames
+wrdata offsets.txt offset_tran_mv offset_settled_mv
 .endc
 .end

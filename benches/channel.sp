@@ -15,14 +15,12 @@ meas tran t_release_meas when v(rst_n)=0.9 rise=1
 meas tran t_done when v(cal_done)=0.9 rise=1
 let cal_time_us = (t_done - t_release_meas)*1e6
 
-* tone amplitude over one whole period, half a millisecond after the tone starts
-let tone_sin = v(vout)*sin(2*pi*1k*(time - 150u))
-let tone_cos = v(vout)*cos(2*pi*1k*(time - 150u))
-meas tran sin_part integ tone_sin from=650u to=1650u
-meas tran cos_part integ tone_cos from=650u to=1650u
-let amplitude = 2*sqrt(sin_part^2 + cos_part^2)/1m
-let tone_gain_db = 20*log10(amplitude/1m)
-meas tran out_mean avg v(vout) from=650u to=1650u
+* measure.py fits the tone over one whole period, half a millisecond after it starts
+set wr_singlescale
+set wr_vecnames
+linearize v(vout)
+wrdata tone.txt v(vout)
+setplot previous
 
 meas tran code4 find v(fsm_t4) at=160u
 meas tran code3 find v(fsm_t3) at=160u
@@ -31,9 +29,7 @@ meas tran code1 find v(fsm_t1) at=160u
 meas tran code0 find v(fsm_t0) at=160u
 let code = 16*(code4 gt 0.9) + 8*(code3 gt 0.9) + 4*(code2 gt 0.9) + 2*(code1 gt 0.9) + (code0 gt 0.9)
 
-echo "tone_gain_db = $&tone_gain_db"
 echo "cal_time_us = $&cal_time_us"
 echo "code = $&code"
-echo "out_mean_v = $&out_mean"
 .endc
 .end

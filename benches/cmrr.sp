@@ -11,6 +11,7 @@ op
 ac lin 3 40 60
 let signal = mag(v(vout))
 meas ac signal_50 find signal at=50
+set signal_50 = "$&signal_50"
 
 alterparam ac_diff=0
 alterparam ac_cm=1
@@ -20,7 +21,7 @@ ac lin 3 40 60
 let common = mag(v(vout))
 meas ac common_50 find common at=50
 
-let cmrr_50_db = 20*log10(signal_50/common_50)
+let cmrr_50_db = 20*log10($signal_50/common_50)
 echo "cmrr_50_db = $&cmrr_50_db"
 .endc
 .end

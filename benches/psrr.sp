@@ -12,6 +12,8 @@ ac dec 20 100 200k
 let signal = mag(v(vout))
 meas ac signal_1k find signal at=1k
 meas ac signal_100k find signal at=100k
+set signal_1k = "$&signal_1k"
+set signal_100k = "$&signal_100k"
 
 alterparam ac_diff=0
 alterparam ac_supply=1
@@ -24,8 +26,8 @@ meas ac supply_1k find supply_gain at=1k
 meas ac supply_100k find supply_gain at=100k
 meas ac vcm_1k find vcm_gain at=1k
 
-let psrr_1k_db = 20*log10(signal_1k/supply_1k)
-let psrr_100k_db = 20*log10(signal_100k/supply_100k)
+let psrr_1k_db = 20*log10($signal_1k/supply_1k)
+let psrr_100k_db = 20*log10($signal_100k/supply_100k)
 let vcm_supply_1k_db = 20*log10(vcm_1k)
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"

@@ -56,16 +56,20 @@ cw_ib_dac ib_dac 0 10f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option gmin=1e-15
 
 * run: lna, stage 2 and the vcm buffer at its run load; calibration: lna in reset, buffer at cin
-foreach state 0 1
-  if $state = 1
+* each loop gain goes to loop_STATE_LOOP.txt, and measure.py reads its phase margin
+foreach state run calibration
+  strcmp is_run "$state" "run"
+  if $is_run = 0
+    set loops = ( lna st2 buf )
+  else
     alterparam reset_state=1
     reset
     set loops = ( lna buf )
-  else
-    set loops = ( lna st2 buf )
   end
   op
   foreach loop $loops
@@ -89,17 +93,7 @@ foreach state 0 1
     alter @iprobe_{$loop}[acmag]=0
     let loop_current = (1 - i(vprobe_{$loop}))/i(vprobe_{$loop})
     let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
-    let loop_db = db(loop_gain)
-    let loop_phase = 180*cph(loop_gain)/pi
-    meas ac crossover_hz when loop_db=0 fall=1
-    meas ac phase_at_crossover find loop_phase at=crossover_hz
-    let margin = 180 + phase_at_crossover
-    if $state = 1
-      echo "pm_reset_deg = $&margin"
-    else
-      echo "pm_deg = $&margin"
-    end
-    echo "crossover_{$loop}_{$state}_hz = $&crossover_hz"
+    wrdata loop_{$state}_{$loop}.txt loop_gain
   end
 end
 .endc

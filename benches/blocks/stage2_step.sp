@@ -1,9 +1,10 @@
-stage2 step of 8 lsb from the trim current, settling to a quarter lsb with the adc load
+stage2 step of 8 lsb from the trim dac, settling to a quarter lsb with the adc load
 .include corner.spice
 .include ../../ip/stage2.sp
+.include ../../ip/trim_dac.sp
+.include ../../ip/bias.sp
 
 .param vcm_level={vdd*5/18}
-.param step_current=90n
 
 * supply and references
 vsupply supply 0 dc {vdd}
@@ -15,15 +16,26 @@ rvcm reference vcm 2.5k
 vlna lna 0 dc {vcm_level}
 rlna lna in 1k
 
-* bias current, sunk by an nmos mirror as in the bias block
-iref 0 bias_gate dc 1u
-xmbias_diode bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmbias_out ib bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* bias currents from the bias block, its own vcm unused here
+vprecharge precharge 0 0
+vprecharge_b precharge_b 0 {vdd}
+xbias vdd vss precharge precharge_b vcm_spare ib_lna ib ib_dac bias
+xload_lna ib_lna ib_lna vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 nf=1 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
-* trim current into the summing node, up at 20 us and back at 60 us with 10 ns edges
-itrim vss sum dc 0 pwl(0 0 20u 0 20.01u {step_current} 60u {step_current} 60.01u 0)
-* trim dac output and wire, estimates
-cdac sum vss 100f
+* trim dac stepped by 8 codes, 16 to 24 at 20 us and back at 60 us, with 2 ns logic edges
+vt4 t4 0 {vdd}
+vt4_b t4_b 0 0
+vt3 t3 0 pwl(0 0 20u 0 20.002u {vdd} 60u {vdd} 60.002u 0)
+vt3_b t3_b 0 pwl(0 {vdd} 20u {vdd} 20.002u 0 60u 0 60.002u {vdd})
+vt2 t2 0 0
+vt2_b t2_b 0 {vdd}
+vt1 t1 0 0
+vt1_b t1_b 0 {vdd}
+vt0 t0 0 0
+vt0_b t0_b 0 {vdd}
+vsearch search 0 {vdd}
+vsearch_b search_b 0 0
+xdac vdd vss sum ib_dac t4 t4_b t3 t3_b t2 t2_b t1 t1_b t0 t0_b search search_b trim_dac
 cwire_sum sum vss 20f
 
 xstage vdd vss in vcm sum out ib stage2
@@ -43,7 +55,7 @@ let idd_ua = -idd_ua*1e6
 meas tran out_rest find v(out) at=19.9u
 meas tran out_low find v(out) at=59.9u
 meas tran out_high find v(out) at=99.9u
-let step_mv = (out_rest - out_low)*1e3
+let step_mv = abs(out_rest - out_low)*1e3
 
 * fall step: last exit from the quarter-lsb band after the edge
 let error_fall = abs(v(out) - out_low)

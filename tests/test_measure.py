@@ -1,0 +1,177 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def uneven_time(stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+def test_tone_gain_of_a_known_sine_with_offset_and_drift():
+    time = uneven_time(2e-3, 8000)
+    value = 0.9 + 3.0 * time + 0.2 * np.sin(2 * math.pi * 1e3 * time + 0.7)
+    gain = measure.tone_gain_db(time, value, 1e3, 0.5e-3, 1.5e-3, 1e-3)
+    assert gain == pytest.approx(20 * math.log10(200), abs=0.01)
+
+
+def test_tone_gain_tells_half_the_amplitude():
+    time = np.linspace(0, 2e-3, 4001)
+    full = measure.tone_gain_db(time, 0.2 * np.sin(2 * math.pi * 1e3 * time), 1e3, 0.5e-3, 1.5e-3, 1e-3)
+    half = measure.tone_gain_db(time, 0.1 * np.sin(2 * math.pi * 1e3 * time), 1e3, 0.5e-3, 1.5e-3, 1e-3)
+    assert full - half == pytest.approx(6.02, abs=0.01)
+
+
+def test_tone_window_shorter_than_a_period_fails():
+    time = np.linspace(0, 2e-3, 4001)
+    with pytest.raises(MeasureError, match="period"):
+        measure.tone_gain_db(time, np.sin(2 * math.pi * 1e3 * time), 1e3, 0.5e-3, 1.0e-3, 1e-3)
+
+
+def test_tian_recovers_the_loop_gain_from_both_injections():
+    loop = np.array([1000.0, 50 - 80j, 1.2 - 1.5j, 0.1 - 0.3j])
+    share = 0.3
+    voltage_ratio = (1 + loop) / share - 1
+    current_ratio = (1 + loop) / (1 - share) - 1
+    assert np.allclose(measure.tian_loop_gain(voltage_ratio, current_ratio), loop)
+
+
+def two_pole_loop(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def expected_margin(gain, first, second):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole_loop(middle, gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    phase = -math.degrees(math.atan(low / first) + math.atan(low / second))
+    return 180 + phase, low
+
+
+@pytest.mark.parametrize("second", [1e5, 3e5, 1e6])
+def test_phase_margin_of_a_two_pole_loop(second):
+    frequency = np.logspace(0, 8, 1601)
+    margin, crossover = measure.phase_margin(frequency, two_pole_loop(frequency, 1000, 100, second))
+    expected, expected_crossover = expected_margin(1000, 100, second)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 8, 801)
+    with pytest.raises(MeasureError, match="negative feedback"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 1000, 100, 1e6))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 301)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 1000, 100, 1e6))
+
+
+def supply_ramp(time):
+    return np.clip(time / 1e-6, 0, 1) * 1.8
+
+
+def test_start_time_counts_from_ninety_percent_of_the_supply():
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.where(time > 5e-6, 1e-6, 0.0)
+    assert measure.start_time(time, current, supply_ramp(time), 0.5e-6) == pytest.approx(4.1e-6, abs=2e-9)
+
+
+def test_start_time_is_zero_when_the_bias_leads_the_supply():
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.where(time > 0.5e-6, 1e-6, 0.0)
+    assert measure.start_time(time, current, supply_ramp(time), 0.5e-6) == pytest.approx(0.0, abs=2e-9)
+
+
+def test_start_time_of_a_bias_that_never_starts_is_the_whole_window():
+    time = np.linspace(0, 20e-6, 20001)
+    assert measure.start_time(time, np.zeros_like(time), supply_ramp(time), 0.5e-6) == pytest.approx(19.1e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("values", [[3.0, -5.0], [-5.0, 3.0], [5.0, -3.0], [-3.0, 5.0]])
+def test_worst_picks_the_larger_magnitude_in_either_order(values):
+    assert measure.worst(values) == 5.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_read_table_complex_column():
+    names, data = measure.read_table(CASES / "loop_run_lna.txt")
+    loop = measure.column(names, data, "loop_gain")
+    assert loop[0] == pytest.approx(100 - 1j)
+    assert np.real(measure.column(names, data, "frequency"))[1] == 100
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no data file"):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_read_table_header_only(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("offset_tran_mv offset_settled_mv\n")
+    with pytest.raises(MeasureError, match="no rows"):
+        measure.read_table(path)
+
+
+def test_read_table_garbled_row(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(vout)\n0 0.9\n1e-6 nan-ish\n2e-6 0.9\n")
+    with pytest.raises(MeasureError, match="unreadable row"):
+        measure.read_table(path)
+
+
+def test_noise_shares_by_group():
+    groups = {"pseudo": "xn_ps_", "amplifier": "xota"}
+    shares, total = measure.noise_shares(CASES / "noise_summary.txt", groups)
+    assert total == pytest.approx(5e-6)
+    assert shares["pseudo"] == pytest.approx(3e-6)
+    assert shares["amplifier"] == pytest.approx(4e-6, rel=1e-3)
+    assert shares["other"] == pytest.approx(0.0, abs=2e-7)
+
+
+def test_noise_shares_that_miss_the_total_fail(tmp_path):
+    path = tmp_path / "short.txt"
+    text = (CASES / "noise_summary.txt").read_text().replace("inoise_total = 5e-06", "inoise_total = 9e-06")
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="not the total"):
+        measure.noise_shares(path, {"pseudo": "xn_ps_"})
+
+
+def test_noise_shares_garbled_line(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("inoise_total = 5e-06\ninoise_total.m.xdut.xota.x1.msky130_fd_pr__pfet_01v8 4e-6\n")
+    with pytest.raises(MeasureError, match="unreadable line"):
+        measure.noise_shares(path, {})
+
+
+def test_report_needs_its_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "noise"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_report_calibration_prints_the_worse_offset(monkeypatch, tmp_path, capsys):
+    (tmp_path / "offsets.txt").write_text(" supply_ramp  offset_tran_mv  offset_settled_mv\n 1.8  -2.5  7.25\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "calibration"]) == 0
+    assert "offset_mv = 7.25" in capsys.readouterr().out
