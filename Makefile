@@ -7,7 +7,7 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/g
 SIGNOFF ?= signoff
 CONFIG := signoff/kelsense.toml
 
-.PHONY: all setup gmid cosim main test check blocks clean
+.PHONY: all setup gmid cosim main test check blocks plots clean
 
 all: gmid cosim
 
@@ -45,7 +45,7 @@ check: setup gmid cosim
 
 # block benches outside CI at the three corners; the record is committed
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
-BLOCK_BENCHES := stage2_step stage2_loop trim_reach lna_stability vcm_buffer_stability bias_startup
+BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain lna_stability vcm_buffer_stability bias_startup
 
 blocks:
 	@mkdir -p build doc/records && ln -sfn ../ip build/ip
@@ -57,9 +57,17 @@ blocks:
 	    cp benches/blocks/$$bench.sp $$folder/; \
 	    (cd $$folder && ngspice -b $$bench.sp > $$bench.log 2>&1); \
 	    if grep -Eq '^Error|rror:|failed' $$folder/$$bench.log; then echo "$$bench $$corner: ERROR, see $$folder/$$bench.log"; exit 1; fi; \
-	    echo "$$bench $$corner: $$(grep -E '^[a-z_]+ += ' $$folder/$$bench.log | awk '{printf "%s=%.4g ", $$1, $$3}')"; \
+	    echo "$$bench $$corner: $$(grep -E '^[a-z_0-9]+ += ' $$folder/$$bench.log | awk '{printf "%s=%.4g ", $$1, $$3}')"; \
 	  done; \
 	done; } | tee doc/records/blocks.txt; test $${PIPESTATUS[0]} -eq 0
+
+# datasheet curves from the typical corner
+plots: gmid cosim
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt_1v80_27c
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt_1v80_27c
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt_1v80_27c --samples 0
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

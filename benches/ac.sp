@@ -10,6 +10,9 @@ option gmin=1e-15
 op
 ac dec 20 0.01 10k
 let gain = db(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata gain_curve.txt gain
 
 meas ac gain_20hz_db find gain at=20
 meas ac gain_1k_db find gain at=1k

@@ -21,6 +21,9 @@ alterparam timer_delay = $&timer_delay
 reset
 
 tran 5n 165u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_wave.txt v(vout) v(vmid) v(cal_done)
 meas tran t_release_meas when v(rst_n)=0.9 rise=1
 meas tran t_done when v(cal_done)=0.9 rise=1
 let cal_time_us = (t_done - t_release_meas)*1e6

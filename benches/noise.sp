@@ -10,6 +10,9 @@ option gmin=1e-15
 op
 noise v(vout) velectrode_diff dec 20 10 5k 1000
 let vn_uvrms = inoise_total*1e6
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt noise1.inoise_spectrum
 echo "vn_uvrms = $&vn_uvrms"
 print all > noise_run.txt
 

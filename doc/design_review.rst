@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of kelsense was reviewed before design by reviewers who had no part in it, and again by a second reading of the plan and the specification. The table keeps each failing case, its severity, the fix (or the reason for none) and the run that covers it. DR1 to DR11 are the first review's findings, R1 to R4 the second reading's, and D1 to D6 were found in simulation while the first cut was built. A run named "calibration", "noise" and so on is that bench of ``signoff run signoff/kelsense.toml``, on schematic netlists. "make blocks" is the block-level record in ``doc/records/blocks.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR1
+     - The LNA amplifier drives Cin + Cp through cal_reset at unity feedback in reset; with a minimum switch the phase margin is 30 to 35 degrees.
+     - breaks stability_reset
+     - A 15 pF compensation capacitor is switched in during reset, and the reset switches are sized for a pole well above the reset crossover.
+     - stability (pm_reset_deg, transistor switches, real Cin and electrodes, three corners)
+   * - DR2
+     - Reset noise and kT/C are frozen on the LNA inputs when cal_reset opens, and devices are silent in a transient.
+     - offset in silicon after calibration
+     - Slow release through a starved inverter (gate fall of about 2.5 us). The frozen term decays with Rps Cf and is stated as an estimate.
+     - noise prints frozen_noise_mv, an estimate from .noise in the reset configuration
+   * - DR3
+     - vmid taken from the disturbed supply moves the decision.
+     - breaks offset
+     - vmid is the DC mid-scale through 10 kohm and 10 pF. The comparator fires on the falling clock edge.
+     - calibration, with spikes on both clock edges and a timer square wave
+   * - DR4
+     - A follower vcm buffer adds about 1 dB of gain against R1 and is unstable at Cin.
+     - breaks gain or stability_reset
+     - Two-stage Miller buffer below 1.5 kohm up to 5 kHz, stable at both loads.
+     - ac with the transistor buffer; stability of the buffer at its run and calibration loads
+   * - DR5
+     - Pseudo-resistor noise at low Rps.
+     - breaks noise
+     - Replica-biased pseudo-resistors, Cin of 20 pF.
+     - noise prints pseudo_resistor_uvrms at every corner
+   * - DR6
+     - Keep-or-clear search truncates.
+     - breaks offset at a large step
+     - Half-step cell on during the search (cal_search).
+     - make blocks (trim_reach, half_step_mv); calibration; the logic bench is not built yet
+   * - DR7
+     - A PTAT level shift needs more trim reach than 5 bits give.
+     - breaks offset at the crossings
+     - Ratiometric vcm (5/18 of the supply) and R3, so vout rests at vdd/2 by ratios.
+     - calibration prints untrimmed_mv and code; make blocks (trim_reach) gives the step and the reach; the crossings are not run yet
+   * - DR8
+     - A two-stage stage 2 overshoots near the decision.
+     - breaks offset
+     - Phase margin near 90 degrees in stage 2.
+     - make blocks (stage2_step with the trim DAC, stage2_loop)
+   * - DR9
+     - A supply spike is frozen when cal_reset opens.
+     - breaks offset
+     - Release on the falling clock edge through the starved inverter.
+     - calibration places a timer edge of either polarity at four points of the opening (seeds 1 to 8)
+   * - DR10
+     - CPU time of the whole-circuit runs.
+     - CI past its aim
+     - No disturbance edge faster than the clock; the tone is read over one period.
+     - .ci/run prints the time of signoff run
+   * - DR11
+     - The gain from vcm to vout.
+     - noise
+     - Held by the matched networks and the ratios, so vcm reaches vout times 1.8.
+     - make blocks (vcm_gain); noise prints the bias share
+   * - R1
+     - The offset was read about 20 us after release, before leakage through the pseudo-resistors has moved the output.
+     - breaks offset in silicon
+     - The calibration bench also solves the settled operating point in the run state with the final code and gmin 1e-15, and offset_mv is the worse of the two.
+     - calibration (offset_tran_mv, offset_settled_mv, offset_mv)
+   * - R2
+     - Rps has no upper limit, so errors stored at release persist at the cold corner.
+     - offset after release
+     - The pseudo-resistors' gate comes from a replica, so Rps tracks process and temperature.
+     - ac prints hp_corner_hz at every corner
+   * - R3
+     - One timer phase in the bench misses a timer edge inside the opening of cal_reset.
+     - breaks offset for some firmware
+     - The seed of each calibration run places a timer edge of one polarity at one of four points of the opening.
+     - calibration (timer_edge_ns, timer_rising)
+   * - R4
+     - The vcm pre-charge had no control port, and "during reset" had two meanings.
+     - vcm ripple frozen during calibration
+     - vcm_precharge is a port of the analog top, driven by cal_fsm: high while rst_n is low, low from reset release.
+     - calibration prints vcm_drift_mv
+   * - D1
+     - Comparator kickback on the unequal impedances of vout and vmid flipped a 5 mV decision.
+     - breaks offset
+     - Equal 100 kohm and 2 pF filters on both comparator inputs make the kickback common mode.
+     - calibration
+   * - D2
+     - The settled LNA output carries the amplifier offset times 1 + G Rps, where G is the junction conductance on the inverting input.
+     - breaks offset at ff_1v90_70c
+     - Open, see signoff/pending.
+     - calibration (offset_settled_mv)
+   * - D3
+     - The pre-charge averages the clock spikes but freezes vcm at 5/18 of the supply at the instant of release, so a timer plateau of 10 mV moves vout by 5 mV once the filter settles.
+     - offset in silicon
+     - Not fixed in the first cut.
+     - not covered yet; listed in signoff/pending
