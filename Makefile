@@ -7,7 +7,7 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/g
 SIGNOFF ?= signoff
 CONFIG := signoff/kelsense.toml
 
-.PHONY: all setup gmid cosim main test check blocks plots clean
+.PHONY: all setup gmid cosim main test check blocks crossings plots clean
 
 all: gmid cosim
 
@@ -45,11 +45,17 @@ check: setup gmid cosim
 
 # block benches outside CI at the three corners; the record is committed
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
-BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain lna_stability vcm_buffer_stability bias_startup
+BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain vcm_buffer_stability bias_startup
+
+CROSSINGS := ff_1v70_70c ss_1v90_0c ss_1v70_0c_rlow ff_1v90_70c_rhigh
+RECORD := blocks
+
+crossings:
+	$(MAKE) blocks CORNERS="$(CROSSINGS)" RECORD=crossings
 
 blocks:
 	@mkdir -p build doc/records && ln -sfn ../ip build/ip
-	@{ echo "# block benches at the corners, written by make blocks"; \
+	@{ echo "# block benches at $(CORNERS), written by make $(RECORD)"; \
 	for corner in $(CORNERS); do \
 	  folder=build/blocks/$$corner; mkdir -p $$folder; \
 	  $(PYTHON) benches/blocks/corner.py $$corner > $$folder/corner.spice || exit 1; \
@@ -59,7 +65,7 @@ blocks:
 	    if grep -Eq '^Error|rror:|failed' $$folder/$$bench.log; then echo "$$bench $$corner: ERROR, see $$folder/$$bench.log"; exit 1; fi; \
 	    echo "$$bench $$corner: $$(grep -E '^[a-z_0-9]+ += ' $$folder/$$bench.log | awk '{printf "%s=%.4g ", $$1, $$3}')"; \
 	  done; \
-	done; } | tee doc/records/blocks.txt; test $${PIPESTATUS[0]} -eq 0
+	done; } | tee doc/records/$(RECORD).txt; test $${PIPESTATUS[0]} -eq 0
 
 # datasheet curves from the typical corner
 plots: gmid cosim

@@ -4,9 +4,11 @@ kelsense ac: differential gain of the whole channel in run, trim at mid-code
 .param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
 .include fixture_static.sp
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
-option gmin=1e-15
 op
 ac dec 20 0.01 10k
 let gain = db(v(vout))

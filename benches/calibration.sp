@@ -5,9 +5,11 @@ kelsense calibration: power-up, reset release, search and release under the dist
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
-option gmin=1e-15
 
 * the seed places a timer edge of either polarity inside the opening of cal_reset
 * cal_reset falls at the clock's falling edge 89.5 us after the first rising edge that follows t_release

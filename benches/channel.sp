@@ -5,9 +5,11 @@ kelsense channel: self-calibration under the disturbed supply, then a 1 mV tone 
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
-option gmin=1e-15
 save v(vout) v(cal_done) v(rst_n) v(fsm_t4) v(fsm_t3) v(fsm_t2) v(fsm_t1) v(fsm_t0)
 tran 20n 1.65m 0 100n
 

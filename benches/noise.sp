@@ -4,9 +4,11 @@ kelsense noise: input-referred noise of the whole channel in run, and the noise 
 .param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
 .include fixture_static.sp
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
-option gmin=1e-15
 op
 noise v(vout) velectrode_diff dec 20 10 5k 1000
 let vn_uvrms = inoise_total*1e6

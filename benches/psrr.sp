@@ -4,9 +4,11 @@ kelsense psrr: supply to output against the signal gain, referred to the input
 .param state_short=0 state_reset=0 state_search=0 state_precharge=0 code=16
 .include fixture_static.sp
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
-option gmin=1e-15
 op
 ac dec 20 100 200k
 let signal = mag(v(vout))

@@ -54,11 +54,13 @@ cw_ib_lna ib_lna 0 10f
 cw_ib_st2 ib_st2 0 10f
 cw_ib_dac ib_dac 0 10f
 
+* a netlist option, because reset in the control section restores the default gmin of 1e-12
+.option gmin=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option gmin=1e-15
 
 * run: lna, stage 2 and the vcm buffer at its run load; calibration: lna in reset, buffer at cin
 * each loop gain goes to loop_STATE_LOOP.txt, and measure.py reads its phase margin

@@ -87,11 +87,13 @@ xc_fb out inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xc_ref vcm noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pseudo-resistors, about 1.5e12 ohm each
-* Every diffusion on inv and noninv sits in an isolated p-well at vcm, so its junction has no bias and leaks
-* nothing into the pseudo-resistors. A junction to vss there leaks more than the pseudo-resistors conduct.
+* Each side sits in its own isolated p-well tied to the far end of its network (out for the feedback side,
+* vcm for the reference side). Every junction on inv and noninv then lies across its own pseudo-resistor,
+* so the OTA offset reaches out with a DC gain of exactly 1 however much the junctions leak.
+* A junction to vss there leaks more than the pseudo-resistors conduct.
 * gm/ID 25 at 0 V across, no bias current
-xn_ps_fb_a out pseudo_gate ps_fb vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_fb_b ps_fb pseudo_gate inv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_ps_fb_a out pseudo_gate ps_fb out sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_ps_fb_b ps_fb pseudo_gate inv out sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ps_ref_a vcm pseudo_gate ps_ref vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ps_ref_b ps_ref pseudo_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -125,9 +127,11 @@ xc_pseudo_gate pseudo_gate vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xn_short inp cal_short inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_short inp cal_short_b inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* feedback reset, switches with no bias current, under 0.8 kohm at every corner
-xn_reset_fb out reset_gate inv vcm sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feedback reset, switches with no bias current, minimum size for the least charge and junction on inv
+* The reference switch is wider because the feedback switch sends more of its channel charge into inv
+* than into the OTA output, and the wider switch balances it over the three corners.
+xn_reset_fb out reset_gate inv out sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * slow release of the reset switches
 * cal_reset_b drives a starved inverter so that reset_gate falls over about 2.5 us. cal_reset itself is

@@ -41,7 +41,7 @@ xc_comp cz out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * reset compensation, 15 pF switched in while comp is high
 * The series resistor puts a zero below the reset crossover; without it the reset margin is 45 degrees at ff_1v90_70c.
 xc_reset cz cr sky130_fd_pr__cap_mim_m3_1 w=87 l=87
-* switch, no bias current
-xn_reset cr comp cr2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switch, no bias current, minimum size because its charge reaches inv while the reset switches open
+xn_reset cr comp cr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr_reset cr2 out vss sky130_fd_pr__res_high_po_0p35 l=30
 .ends

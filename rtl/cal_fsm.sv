@@ -39,8 +39,8 @@ module cal_fsm #(
             bit_index     <= 3'd4;
             trim          <= 5'b10000;
             vcm_precharge <= 1'b1;
-            cal_short     <= 1'b0;
-            reset_hold    <= 1'b0;
+            cal_short     <= 1'b1;
+            reset_hold    <= 1'b1;
             cal_search    <= 1'b0;
             cal_done      <= 1'b0;
         end else begin
@@ -109,10 +109,11 @@ module cal_fsm #(
     end
 
     // comparator clock and reset release on the falling edge, away from the CPU's rising edge
+    // the LNA stays shorted and reset through the chip's reset, so that it holds vcm when the search starts
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_clk   <= 1'b0;
-            cal_reset <= 1'b0;
+            cal_reset <= 1'b1;
         end else begin
             cmp_clk   <= (state == COMPARE);
             cal_reset <= reset_hold;

@@ -7,11 +7,18 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "kelsense.limits.toml"
-PROCESS_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+# crossings of the specification's ranges, run outside CI by make crossings
+CROSSINGS = [
+    {"name": "ff_1v70_70c", "process": "ff", "vdd": 1.7, "temp": 70, "res": "low", "cap": "low"},
+    {"name": "ss_1v90_0c", "process": "ss", "vdd": 1.9, "temp": 0, "res": "high", "cap": "high"},
+    {"name": "ss_1v70_0c_rlow", "process": "ss", "vdd": 1.7, "temp": 0, "res": "low", "cap": "low"},
+    {"name": "ff_1v90_70c_rhigh", "process": "ff", "vdd": 1.9, "temp": 70, "res": "high", "cap": "high"},
+]
 
 
 def header(name, pdk_root):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS}
     if name not in corners:
         raise SystemExit(f"corner.py: no corner {name}; known: {' '.join(corners)}")
     corner = corners[name]
