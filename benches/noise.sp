@@ -14,9 +14,13 @@ noise v(vout) velectrode_diff dec 20 10 5k 1000
 let vn_uvrms = inoise_total*1e6
 set wr_singlescale
 set wr_vecnames
-wrdata noise_spectrum.txt noise1.inoise_spectrum
 echo "vn_uvrms = $&vn_uvrms"
 print all > noise_run.txt
+
+* the device summary keeps one point of the spectrum, so the spectrum takes a run of its own
+noise v(vout) velectrode_diff dec 20 1 10k
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
 
 * reset configuration: the noise on the amplifier's inputs is held when cal_reset opens
 alterparam state_short=1
