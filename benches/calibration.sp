@@ -1,7 +1,7 @@
 kelsense calibration: power-up, reset release, search and release under the disturbed supply
 .include ../ip/kelsense.sp
 .param electrode_offset=50m tone=0 tone_start=1
-.param t_release=40.25u timer_level=10m timer_delay=0 static_run=0
+.param static_supply={vdd} t_release=40.25u timer_level=10m timer_delay=0 static_run=0
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
 
@@ -42,6 +42,7 @@ let untrimmed_mv = (untrimmed - mid_untrimmed)*1e3
 let error = v(vout) - v(vmid)
 meas tran offset_tran avg error from=150u to=160u
 meas tran idd avg i(vsupply) from=150u to=160u
+meas tran supply_mean avg v(supply) from=100u to=140u
 let idd_ua = -idd*1e6
 meas tran vcm_release find v(xdut.vcm) at=41u
 meas tran vcm_done find v(xdut.vcm) at=150u
@@ -70,12 +71,14 @@ echo "timer_edge_ns = $&timer_edge_ns"
 echo "timer_rising = $&timer_rising"
 set offset_tran = "$&offset_tran_mv"
 
-* settled run state: the final code held, the pseudo-resistors' leakage fully developed
+* settled run state: the final code held, the pseudo-resistors' leakage fully developed, and the supply
+* at its mean over two timer periods
 alterparam final4 = $&final4
 alterparam final3 = $&final3
 alterparam final2 = $&final2
 alterparam final1 = $&final1
 alterparam final0 = $&final0
+alterparam static_supply = $&supply_mean
 alterparam static_run = 1
 reset
 op

@@ -1,7 +1,7 @@
 kelsense channel: self-calibration under the disturbed supply, then a 1 mV tone at 1 kHz
 .include ../ip/kelsense.sp
 .param electrode_offset=50m tone=1m tone_start=150u
-.param t_release=40.25u timer_level=10m timer_delay=3.3u static_run=0
+.param static_supply={vdd} t_release=40.25u timer_level=10m timer_delay=3.3u static_run=0
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
 

@@ -1,9 +1,11 @@
-* supply ramp from 0 V through its source impedance; static_run holds it at vdd for the settled operating point
-vsupply supply_ramp 0 pwl(0 {static_run*vdd} 1u {static_run*vdd} 6u {vdd})
+* supply ramp from 0 V through its source impedance
+* static_run holds it at the disturbed supply's mean (static_supply) for the settled operating point
+vsupply supply_ramp 0 pwl(0 {static_run*static_supply} 1u {static_run*static_supply} 6u {vdd})
 
 * cpu spikes on both clock edges and a timer square wave, no edge faster than the clock's
-vspike_rise supply_spiked supply_ramp pulse(0 -16m 0.5u 2n 30n 0 1u)
-vspike_fall supply_cpu supply_spiked pulse(0 -8m 1u 2n 30n 0 1u)
+* the spikes need a width of 1 ps, because ngspice reads a width of 0 as the whole period
+vspike_rise supply_spiked supply_ramp pulse(0 -16m 0.5u 2n 30n 1p 1u)
+vspike_fall supply_cpu supply_spiked pulse(0 -8m 1u 2n 30n 1p 1u)
 vtimer supply supply_cpu pulse(0 {timer_level} {timer_delay} 2n 2n 9.998u 20u)
 rsupply supply vdd 2
 

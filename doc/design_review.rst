@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kelsense was reviewed before design by reviewers who had no part in it, and again by a second reading of the plan and the specification. The table keeps each failing case, its severity, the fix (or the reason for none) and the run that covers it. DR1 to DR11 are the first review's findings, R1 to R4 the second reading's, and D1 to D6 were found in simulation while the first cut was built. A run named "calibration", "noise" and so on is that bench of ``signoff run signoff/kelsense.toml``, on schematic netlists. "make blocks" is the block-level record in ``doc/records/blocks.txt``.
+The plan of kelsense was reviewed before design by reviewers who had no part in it, and again by a second reading of the plan and the specification. The table keeps each failing case, its severity, the fix (or the reason for none) and the run that covers it. DR1 to DR11 are the first review's findings, R1 to R4 the second reading's, and D1 to D5 were found in simulation while the first cut was built. A run named "calibration", "noise" and so on is that bench of ``signoff run signoff/kelsense.toml``, on schematic netlists. "make blocks" is the block-level record in ``doc/records/blocks.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
    * - DR1
      - The LNA amplifier drives Cin + Cp through cal_reset at unity feedback in reset; with a minimum switch the phase margin is 30 to 35 degrees.
      - breaks stability_reset
-     - A 15 pF compensation capacitor is switched in during reset, and the reset switches are sized for a pole well above the reset crossover.
+     - A 15 pF compensation capacitor with a series resistor is switched in during reset. The reset switches are of minimum size (0.42/0.15 and 0.75/0.15 um) to limit their charge and junctions on the inputs, and the margin is read with them.
      - stability (pm_reset_deg, transistor switches, real Cin and electrodes, three corners)
    * - DR2
      - Reset noise and kT/C are frozen on the LNA inputs when cal_reset opens, and devices are silent in a transient.
@@ -35,8 +35,8 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
    * - DR5
      - Pseudo-resistor noise at low Rps.
      - breaks noise
-     - Replica-biased pseudo-resistors, Cin of 20 pF.
-     - noise prints pseudo_resistor_uvrms at every corner
+     - Replica-biased pseudo-resistors, Cin of 20 pF. Since D2 the junctions of the feedback side lie across the pseudo-resistors, and at ff_1v90_70c they lower the feedback resistance to about 2e11 ohm (high-pass corner 1.67 Hz, gain at 20 Hz 46.05 dB). ngspice gives these junctions no noise, so their share (about 1.2 uVrms by hand) is not in the noise figure.
+     - noise prints pseudo_resistor_uvrms at every corner; ac prints hp_corner_hz
    * - DR6
      - Keep-or-clear search truncates.
      - breaks offset at a large step
@@ -93,12 +93,22 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - Equal 100 kohm and 2 pF filters on both comparator inputs make the kickback common mode.
      - calibration
    * - D2
-     - The settled LNA output carries the amplifier offset times 1 + G Rps, where G is the junction conductance on the inverting input.
-     - breaks offset at ff_1v90_70c
-     - Open, see signoff/pending.
-     - calibration (offset_settled_mv)
+     - The settled LNA output carried the amplifier offset times 1 + G Rps, where G is the junction conductance on the inverting input (1.3e-11 S at ff_1v90_70c), so the settled offset reached -320 mV there.
+     - broke offset at ff_1v90_70c
+     - The feedback pseudo-resistors and reset switch sit in an isolated p-well tied to the LNA output, so every junction on the inverting input lies across the feedback network and the offset reaches the output with a gain of 1.
+     - calibration (offset_settled_mv, worst 13.7 mV)
    * - D3
      - The pre-charge averages the clock spikes but freezes vcm at 5/18 of the supply at the instant of release, so a timer plateau of 10 mV moves vout by 5 mV once the filter settles.
      - offset in silicon
      - Not fixed in the first cut.
      - not covered yet; listed in signoff/pending
+   * - D4
+     - ngspice's reset inside a control section restores the default gmin of 1e-12 S, so the settled operating point put 1e-12 S across every junction.
+     - false offset figures
+     - gmin is set as a netlist option, which every reset reads again.
+     - every channel bench
+   * - D5
+     - With cal_reset low during the chip's reset, the LNA inputs were left near 0.2 V, stage 2 saturated and the vcm buffer could not settle before the first decision.
+     - broke offset at tt and ss
+     - cal_fsm holds cal_short and cal_reset high through the chip's reset.
+     - calibration
