@@ -45,7 +45,7 @@ check: setup gmid cosim
 
 # block benches outside CI at the three corners; the record is committed
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
-BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain vcm_buffer_stability bias_startup
+BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain vcm_buffer_stability bias_startup comparator_decision
 
 CROSSINGS := ff_1v70_70c ss_1v90_0c ss_1v70_0c_rlow ff_1v90_70c_rhigh
 RECORD := blocks

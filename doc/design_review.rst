@@ -90,18 +90,18 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
    * - D1
      - Comparator kickback on the unequal impedances of vout and vmid flipped a 5 mV decision.
      - breaks offset
-     - Equal 100 kohm and 2 pF filters on both comparator inputs make the kickback common mode.
-     - calibration
+     - Equal 100 kohm and 2 pF filters on both comparator inputs make the kickback common mode, and a narrow input pair (22/2 um) keeps the gate-drain kick of the regenerating side below 1 mV.
+     - calibration; make blocks (comparator_decision, 1 mV of alternating sign)
    * - D2
      - The settled LNA output carried the amplifier offset times 1 + G Rps, where G is the junction conductance on the inverting input (1.3e-11 S at ff_1v90_70c), so the settled offset reached -320 mV there.
      - broke offset at ff_1v90_70c
      - The feedback pseudo-resistors and reset switch sit in an isolated p-well tied to the LNA output, so every junction on the inverting input lies across the feedback network and the offset reaches the output with a gain of 1.
      - calibration (offset_settled_mv, worst 13.7 mV)
    * - D3
-     - The pre-charge averages the clock spikes but freezes vcm at 5/18 of the supply at the instant of release, so a timer plateau of 10 mV moves vout by 5 mV once the filter settles.
+     - The pre-charge averages the clock spikes but freezes vcm at 5/18 of the supply at the instant of release, so a timer plateau of 10 mV moves vout by up to 2.5 mV once the filter settles.
      - offset in silicon
-     - Not fixed in the first cut.
-     - not covered yet; listed in signoff/pending
+     - Not fixed in the first cut. The error stays inside the offset row, because the settled operating point is taken at the supply's mean and the seeds release on either level of the timer.
+     - calibration (offset_settled_mv)
    * - D4
      - ngspice's reset inside a control section restores the default gmin of 1e-12 S, so the settled operating point put 1e-12 S across every junction.
      - false offset figures

@@ -13,9 +13,10 @@ xr_inm_3 inm_r2 inm_r3 vss sky130_fd_pr__res_high_po_0p69 l=52
 xr_inm_4 inm_r3 gate_m vss sky130_fd_pr__res_high_po_0p69 l=52
 xc_inm gate_m vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* input pair, gm/ID 22 at 10 uA each when evaluation starts, 69 um2 each for offset
-xn_inp dp gate_p tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
-xn_inm dm gate_m tail vss sky130_fd_pr__nfet_01v8 w=68.75 l=1 nf=1 ad=19.94 as=19.94 pd=138.08 ps=138.08
+* input pair, gm/ID 18 at 10 uA each when evaluation starts, 44 um2 each for offset
+* L = 2 um keeps the width, and so the gate-drain overlap that kicks the inputs while the latch regenerates, small
+xn_inp dp gate_p tail vss sky130_fd_pr__nfet_01v8 w=22.0 l=2.0 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xn_inm dm gate_m tail vss sky130_fd_pr__nfet_01v8 w=22.0 l=2.0 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * clocked tail, about 21 uA at gm/ID 3 when evaluation starts, none while clk is low
 * it is kept long so that the pair integrates before the latch regenerates

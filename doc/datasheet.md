@@ -58,6 +58,8 @@ From `signoff run signoff/kelsense.toml` on schematic netlists. A range is the s
 
 The trim DAC's step at vout is 4.56, 4.18 and 5.18 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, its reach from mid-code -73/+68, -67/+63 and -83/+78 mV, and its half step 2.42, 2.22 and 2.74 mV (make blocks, trim_reach, doc/records/blocks.txt). The half step exceeds the planned 2.6 mV at ff_1v90_70c, and 3.24 mV at the crossing of ff devices with high resistors (doc/records/crossings.txt).
 
+The comparator decides 1 mV of alternating sign correctly within 16 ns at the three corners and the four crossings, and draws 0.4 to 101 nA of leakage while its clock is low (make blocks and make crossings, comparator_decision). Its offset over seeds 1 to 8 at ss_1v70_0c lies between -1.6 and 1.1 mV (block testbench, not kept). Stage 2 settles an 8-step change of the trim code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (stage2_step), against the 14 cycles that the search allows.
+
 ## Offset before and after trim
 
 The calibration bench prints the output error before the search (untrimmed_mv, read at the end of the first 16 cycles, where mid-code with the half-step cell gives no DAC current) and after it. offset_mv is the worse of the error 10 to 20 us after calibration and the error in the settled operating point (final code held, supply at its disturbed mean, gmin 1e-15), where the leakage through the pseudo-resistors has acted. Each seed also places a timer edge of one polarity inside the opening of cal_reset.
