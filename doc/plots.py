@@ -21,32 +21,38 @@ def run_folder(bench):
     return ROOT / "build" / "signoff" / f"kelsense.sim.{bench}" / "spec" / bench / CORNER
 
 
-def gain():
-    names, data = read_table(run_folder("ac") / "gain_curve.txt")
+def spectrum_plot(bench, file, vector, scale, ylabel, title, out, log_y):
+    names, data = read_table(run_folder(bench) / file)
     frequency = column(names, data, names[0])
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogx(frequency, column(names, data, "gain"))
+    axes.plot(frequency, column(names, data, vector) * scale)
+    axes.set_xscale("log")
+    if log_y:
+        axes.set_yscale("log")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    return figure, axes, out
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(OUT / out, dpi=110)
+
+
+def gain():
+    figure, axes, out = spectrum_plot("ac", "gain_curve.txt", "gain", 1, "gain (dB)",
+                                      "gain, schematic, tt_1v80_27c (ac bench)", "gain.png", False)
     axes.axvspan(20, 5e3, color="0.92")
     axes.set_ylim(30, 50)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("gain, schematic, tt_1v80_27c (ac bench)", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "gain.png", dpi=110)
+    save(figure, out)
 
 
 def noise():
-    names, data = read_table(run_folder("noise") / "noise_spectrum.txt")
-    frequency = column(names, data, names[0])
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.loglog(frequency, column(names, data, names[1]) * 1e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("input-referred noise, schematic, tt_1v80_27c (noise bench)", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise.png", dpi=110)
+    figure, _, out = spectrum_plot("noise", "noise_spectrum.txt", "inoise_spectrum", 1e9, "input noise (nV/rtHz)",
+                                   "input-referred noise, schematic, tt_1v80_27c (noise bench)", "noise.png", True)
+    save(figure, out)
 
 
 def calibration():
@@ -61,8 +67,7 @@ def calibration():
     axes.set_ylabel("vout - vmid (mV)")
     axes.set_title("calibration, schematic, tt_1v80_27c (calibration bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "calibration.png", dpi=110)
+    save(figure, "calibration.png")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,21 @@ module cal_fsm #(
     logic [2:0] bit_index;
     logic       reset_hold;
 
+    // waits, counted in cycles of clk
+    logic [4:0] wait_limit;
+    logic       wait_done;
+
+    always_comb begin
+        case (state)
+            INIT:       wait_limit = 5'(INIT_CYCLES - 1);
+            SETTLE:     wait_limit = 5'(SETTLE_CYCLES - 1);
+            OPEN_SHORT: wait_limit = 5'(SHORT_CYCLES - 1);
+            default:    wait_limit = 5'(RELEASE_CYCLES - 1);
+        endcase
+    end
+
+    assign wait_done = (count == wait_limit);
+
     // search, release and done
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,28 +59,20 @@ module cal_fsm #(
             cal_search    <= 1'b0;
             cal_done      <= 1'b0;
         end else begin
+            if (state inside {INIT, SETTLE, OPEN_SHORT, OPEN_RESET}) begin
+                count <= wait_done ? 5'd0 : count + 5'd1;
+            end
+
             case (state)
                 INIT: begin
                     vcm_precharge <= 1'b0;
                     cal_short     <= 1'b1;
                     reset_hold    <= 1'b1;
                     cal_search    <= 1'b1;
-                    if (count == 5'(INIT_CYCLES - 1)) begin
-                        count <= 5'd0;
-                        state <= COMPARE;
-                    end else begin
-                        count <= count + 5'd1;
-                    end
+                    if (wait_done) state <= COMPARE;
                 end
 
-                SETTLE: begin
-                    if (count == 5'(SETTLE_CYCLES - 1)) begin
-                        count <= 5'd0;
-                        state <= COMPARE;
-                    end else begin
-                        count <= count + 5'd1;
-                    end
-                end
+                SETTLE: if (wait_done) state <= COMPARE;
 
                 COMPARE: state <= DECIDE;
 
@@ -84,22 +91,16 @@ module cal_fsm #(
                 end
 
                 OPEN_SHORT: begin
-                    if (count == 5'(SHORT_CYCLES - 1)) begin
-                        count      <= 5'd0;
+                    if (wait_done) begin
                         reset_hold <= 1'b0;
                         state      <= OPEN_RESET;
-                    end else begin
-                        count <= count + 5'd1;
                     end
                 end
 
                 OPEN_RESET: begin
-                    if (count == 5'(RELEASE_CYCLES - 1)) begin
-                        count    <= 5'd0;
+                    if (wait_done) begin
                         cal_done <= 1'b1;
                         state    <= DONE;
-                    end else begin
-                        count <= count + 5'd1;
                     end
                 end
 
