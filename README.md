@@ -21,16 +21,16 @@ The table below is spec/table.md of `signoff run signoff/kelsense.toml` (the run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from 20 Hz to 5 kHz | at least 45, at most 47 | 45.866 | dB | tt_1v80_27c | 45.866 | 46.071 | met on the schematic |
-| Input-referred noise from 10 Hz to 5 kHz, electrode noise excluded | at most 6 | 3.9017 | uVrms | ss_1v70_0c | 3.6016 | 3.9017 | met on the schematic |
-| Input-referred supply rejection at 1 kHz | at least 66 | 80.968 | dB | ff_1v90_70c | 80.968 | 83.824 | met on the schematic |
-| Output offset from mid-scale after calibration, worst mismatch sample | at most 20 | 10.356 | mV | ss_1v70_0c sample 7 | 2.7351 | 10.356 | met on the schematic |
+| Gain from 20 Hz to 5 kHz | at least 45, at most 47 | 45.88 | dB | ss_1v70_0c | 45.88 | 46.071 | met on the schematic |
+| Input-referred noise from 10 Hz to 5 kHz, electrode noise excluded | at most 6 | 3.8993 | uVrms | ss_1v70_0c | 3.6016 | 3.8993 | met on the schematic |
+| Input-referred supply rejection at 1 kHz | at least 66 | 80.968 | dB | ff_1v90_70c | 80.968 | 83.85 | met on the schematic |
+| Output offset from mid-scale after calibration, worst mismatch sample | at most 20 | 9.8227 | mV | ss_1v70_0c sample 1 | 2.0456 | 9.8227 | met on the schematic |
 | Calibration done after reset release, 1 MHz clock | at most 150 | 97.254 | us | ss_1v70_0c sample 1 | 97.253 | 97.254 | met on the schematic |
 | Supply current after calibration | at most 40 | 23.195 | uA | tt_1v80_27c | 23.195 | 23.195 | met on the schematic |
-| Tone gain after self-calibration, whole channel with its logic, typical corner | at least 45, at most 47 | 46.005 | dB | tt_1v80_27c | 46.005 | 46.005 | met on the schematic |
-| Tone gain after self-calibration, whole channel with its logic | at least 45, at most 47 | 46.006 | dB | ss_1v70_0c | 46.002 | 46.006 | met on the schematic |
-| Phase margin in calibration: the LNA amplifier at unity feedback in reset, and the vcm buffer at its calibration load | at least 45 | 54.28 | deg | ff_1v90_70c | 54.28 | 70.023 | met on the schematic |
-| Phase margin of every feedback amplifier in normal operation | at least 45 | 87.916 | deg | ff_1v90_70c | 87.916 | 93.154 | met on the schematic |
+| Tone gain after self-calibration, whole channel with its logic, typical corner | at least 45, at most 47 | 46.006 | dB | tt_1v80_27c | 46.006 | 46.006 | met on the schematic |
+| Tone gain after self-calibration, whole channel with its logic | at least 45, at most 47 | 46.006 | dB | tt_1v80_27c | 46.003 | 46.006 | met on the schematic |
+| Phase margin in calibration: the LNA amplifier at unity feedback in reset, and the vcm buffer at its calibration load | at least 45 | 54.286 | deg | ff_1v90_70c | 54.286 | 69.887 | met on the schematic |
+| Phase margin of every feedback amplifier in normal operation | at least 45 | 87.917 | deg | ff_1v90_70c | 87.917 | 93.193 | met on the schematic |
 | Bias start-up after the supply reaches 90 % of its value | at most 20 | 5.6 | us | ss_1v70_0c | 0 | 5.6 | met on the schematic |
 | Model integrated noise against the transistors | at most 15 |  | % |  |  |  | not measured |
 | Calibration logic, self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
@@ -38,9 +38,9 @@ The table below is spec/table.md of `signoff run signoff/kelsense.toml` (the run
 | Calibration logic, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Calibration logic, worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration logic, worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| CMRR at 50 Hz under mismatch | at least 70 | 59.049 | dB | ff_1v90_70c sample 7 | 59.049 | 96.692 | missed on the schematic (stretch) |
-| Input-referred supply rejection at 100 kHz | at least 40 | 60.145 | dB | ss_1v70_0c | 60.145 | 63.155 | met on the schematic (stretch) |
-| High-pass corner of the LNA, no lower than 1/(2 pi 2 s), so that Rps Cf stays under 2 s | at least 0.08 | 0.20976 | Hz | ss_1v70_0c | 0.20976 | 1.6696 | met on the schematic |
+| CMRR at 50 Hz under mismatch | at least 70 | 59.049 | dB | ff_1v90_70c sample 7 | 59.049 | 97.462 | missed on the schematic (stretch) |
+| Input-referred supply rejection at 100 kHz | at least 40 | 60.184 | dB | ss_1v70_0c | 60.184 | 63.174 | met on the schematic (stretch) |
+| High-pass corner of the LNA, no lower than 1/(2 pi 2 s), so that Rps Cf stays under 2 s | at least 0.08 | 0.2097 | Hz | ss_1v70_0c | 0.2097 | 1.6696 | met on the schematic |
 
 The stretch row cmrr_50 is missed (59.0 dB at ff_1v90_70c against 70 dB). The LNA is not drawn yet, so the rows that the specification holds on the extracted LNA (gain, noise, psrr_1k and the stretch rows) are met on the schematic only. The datasheet (doc/datasheet.md) gives the figures at each corner, and doc/design_review.rst the cases that the benches cover.
 

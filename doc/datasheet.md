@@ -35,25 +35,25 @@ The calibration ends 97.3 us after reset release.
 
 ## Characteristics
 
-From `signoff run signoff/kelsense.toml` on schematic netlists. A range is the spread over the 8 mismatch seeds (offset, cal_time, cmrr_50) or over the figures that one run prints (gain band, loop margins).
+From `signoff run signoff/kelsense.toml` on schematic netlists, as `make check` runs it. A range is the spread over the 8 mismatch seeds (offset, cal_time, cmrr_50) or over the figures that one run prints (gain band, loop margins).
 
 | Parameter | Bench | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c | Limit |
 |---|---|---|---|---|---|
-| gain, 20 Hz to 5 kHz (dB) | ac | 45.87 to 45.94 | 45.88 to 46.06 | 45.96 to 46.07 | 45 to 47 |
+| gain, 20 Hz to 5 kHz (dB) | ac | 45.92 to 46.07 | 45.88 to 46.07 | 45.96 to 46.07 | 45 to 47 |
 | high-pass corner (Hz) | ac | 0.22 | 0.21 | 1.67 | at least 0.08 (own row) |
 | input noise, 10 Hz to 5 kHz (uVrms) | noise | 3.77 | 3.90 | 3.60 | at most 6 |
 | of which the LNA amplifier (uVrms) | noise | 3.75 | 3.89 | 3.58 | |
-| of which the pseudo-resistors (uVrms) | noise | 0.03 | 0.03 | 0.05 | |
-| supply rejection at 1 kHz (dB) | psrr | 83.4 | 83.8 | 81.0 | at least 66 |
-| supply rejection at 100 kHz (dB) | psrr | 62.7 | 60.1 | 63.2 | at least 40 (stretch) |
+| of which the pseudo-resistors (uVrms) | noise | 0.03 | 0.02 | 0.05 | |
+| supply rejection at 1 kHz (dB) | psrr | 83.3 | 83.9 | 81.0 | at least 66 |
+| supply rejection at 100 kHz (dB) | psrr | 62.8 | 60.2 | 63.2 | at least 40 (stretch) |
 | vcm against the supply at 1 kHz (dB) | psrr | -69.0 | -68.2 | -69.0 | |
-| CMRR at 50 Hz (dB) | cmrr | 65.3 to 79.7 | 68.2 to 96.7 | 59.0 to 59.7 | at least 70 (stretch) |
-| offset after calibration (mV) | calibration | 3.1 to 8.2 | 4.5 to 10.4 | 2.7 to 7.9 | at most 20 |
+| CMRR at 50 Hz (dB) | cmrr | 65.1 to 77.9 | 68.2 to 97.5 | 59.0 to 63.7 | at least 70 (stretch) |
+| offset after calibration (mV) | calibration | 2.0 to 6.3 | 4.5 to 9.8 | 2.7 to 7.8 | at most 20 |
 | calibration time (us) | calibration | 97.3 | 97.3 | 97.3 | at most 150 |
 | supply current after calibration (uA) | calibration | 23.2 | | | at most 40 |
 | tone gain after calibration (dB) | channel | 46.00 | 46.01 | 46.00 | 45 to 47 |
 | phase margin in run (deg) | stability | 88.3 to 92.8 | 88.5 to 93.2 | 87.9 to 92.1 | at least 45 |
-| phase margin in calibration (deg) | stability | 61.5 to 66.1 | 66.8 to 70.0 | 54.3 to 64.9 | at least 45 |
+| phase margin in calibration (deg) | stability | 61.5 to 66.1 | 66.8 to 69.9 | 54.3 to 64.9 | at least 45 |
 | bias start-up after 90 % of the supply (us) | startup | 0 to 0.62 | 1.06 to 5.60 | 0 to 0.43 | at most 20 |
 
 The trim DAC's step at vout is 4.56, 4.18 and 5.18 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, its reach from mid-code -73/+68, -67/+63 and -83/+78 mV, and its half step 2.42, 2.22 and 2.74 mV (make blocks, trim_reach, doc/records/blocks.txt). The half step exceeds the planned 2.6 mV at ff_1v90_70c, and 3.24 mV at the crossing of ff devices with high resistors (doc/records/crossings.txt).
@@ -66,9 +66,9 @@ The calibration bench prints the output error before the search (untrimmed_mv, r
 
 | Corner | Before trim (mV) | Final code | After trim (mV) |
 |---|---|---|---|
-| tt_1v80_27c, 8 seeds | -13.2 to +0.6 | 15 to 18 | 3.1 to 8.2 |
-| ss_1v70_0c, 8 seeds | -12.3 to +1.1 | 15 to 18 | 4.5 to 10.4 |
-| ff_1v90_70c, 8 seeds | -15.0 to -1.2 | 16 to 18 | 2.7 to 7.9 |
+| tt_1v80_27c, 8 seeds | -13.2 to +0.6 | 16 to 18 | 2.0 to 6.3 |
+| ss_1v70_0c, 8 seeds | -12.3 to +1.1 | 15 to 18 | 4.5 to 9.8 |
+| ff_1v90_70c, 8 seeds | -15.0 to -1.2 | 16 to 18 | 2.7 to 7.8 |
 
 ## Frozen reset noise
 
