@@ -44,14 +44,21 @@ check: setup gmid cosim
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
 
 # block benches outside CI at the three corners; the record is committed
+# loop margins and start-up are the channel benches' own, so crossings runs those through signoff sim
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
-BLOCK_BENCHES := stage2_step stage2_loop trim_reach vcm_gain vcm_buffer_stability bias_startup comparator_decision
+BLOCK_BENCHES := stage2_step trim_reach vcm_gain comparator_decision
+SUPPLY_CROSSINGS := ff_1v90_70c:1.7 ss_1v70_0c:1.9
 
 CROSSINGS := ff_1v70_70c ss_1v90_0c ss_1v70_0c_rlow ff_1v90_70c_rhigh
 RECORD := blocks
 
-crossings:
+crossings: gmid cosim
 	$(MAKE) blocks CORNERS="$(CROSSINGS)" RECORD=crossings
+	@for crossing in $(SUPPLY_CROSSINGS); do \
+	  for bench in stability startup; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $${crossing%:*} --at vdd=$${crossing#*:} | grep '^row' || exit 1; \
+	  done; \
+	done | tee -a doc/records/crossings.txt; test $${PIPESTATUS[0]} -eq 0
 
 blocks:
 	@mkdir -p build doc/records && ln -sfn ../ip build/ip

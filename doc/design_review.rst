@@ -51,7 +51,7 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - A two-stage stage 2 overshoots near the decision.
      - breaks offset
      - Phase margin near 90 degrees in stage 2.
-     - make blocks (stage2_step with the trim DAC, stage2_loop)
+     - make blocks (stage2_step with the trim DAC); stability (stage 2 loop)
    * - DR9
      - A supply spike is frozen when cal_reset opens.
      - breaks offset

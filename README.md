@@ -55,7 +55,7 @@ Two commands set up and run the project on a fresh machine with the tools of its
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). It judges the benches against the locked rows in signoff/kelsense.limits.toml. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason.
 
-Other targets: `make blocks` runs the block-level benches (stage 2 step response with the trim DAC, trim reach, vcm gain, loop margins, bias start-up, comparator decisions) at the three corners and writes doc/records/blocks.txt; `make crossings` runs them at the crossings of the ranges (fast devices hot at 1.7 V, slow devices cold at 1.9 V, and resistors against transistors) into doc/records/crossings.txt; `make plots` redraws the curves in doc/plots/.
+Other targets: `make blocks` runs the block-level benches (stage 2 step response with the trim DAC, trim reach, vcm gain, comparator decisions) at the three corners and writes doc/records/blocks.txt; `make crossings` runs them at the crossings of the ranges (fast devices hot at 1.7 V, slow devices cold at 1.9 V, and resistors against transistors) into doc/records/crossings.txt, together with the stability and startup benches at the supply crossings; `make plots` redraws the curves in doc/plots/.
 
 ## Layout of the repository
 
