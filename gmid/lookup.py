@@ -9,7 +9,8 @@ import numpy as np
 KIT = "sky130A"
 DEVICES = ("nfet_01v8", "pfet_01v8")
 PROCESSES = ("tt", "ss", "ff")
-COLUMNS = ("l_um", "vgs", "gm_id", "id_w", "ft", "gm_ro")
+CURVE_COLUMNS = ("l_um", "vgs", "gm_id", "id_w", "ft", "gm_ro")
+COLUMNS = ("w_min_um", "w_max_um") + CURVE_COLUMNS
 MIN_WIDTH_UM = 0.42
 GRID_UM = 0.01
 TABLE_DIR = Path(__file__).resolve().parent.parent / "build" / "gmid"
@@ -42,9 +43,11 @@ class Point:
 
 
 class Table:
+    """The curves of one width bin."""
+
     def __init__(self, device, process, data, source="table"):
-        if data.ndim != 2 or data.shape[1] != len(COLUMNS):
-            raise TableError(f"{source}: expected {len(COLUMNS)} columns {COLUMNS}")
+        if data.ndim != 2 or data.shape[1] != len(CURVE_COLUMNS):
+            raise TableError(f"{source}: expected {len(CURVE_COLUMNS)} columns {CURVE_COLUMNS}")
         if not np.all(np.isfinite(data)):
             raise TableError(f"{source}: non-numeric or infinite entries")
         if np.any(data[:, 2] <= 0) or np.any(data[:, 3] <= 0):
@@ -120,6 +123,40 @@ class Table:
                      point["id_w"], point["ft"], point["gm_ro"])
 
 
+class BinnedTable:
+    """The curves of every width bin of one device; a size is taken from the bin that holds its width."""
+
+    def __init__(self, device, process, data, source="table"):
+        if data.ndim != 2 or data.shape[1] != len(COLUMNS):
+            raise TableError(f"{source}: expected {len(COLUMNS)} columns {COLUMNS}")
+        self.device = device
+        self.process = process
+        self.source = source
+        self.bins = []
+        for least, greatest in sorted({(row[0], row[1]) for row in data}):
+            if not least < greatest:
+                raise TableError(f"{source}: width bin {least:g}..{greatest:g} um is empty")
+            rows = data[(data[:, 0] == least) & (data[:, 1] == greatest)][:, 2:]
+            self.bins.append((float(least), float(greatest), Table(device, process, rows, source)))
+        for (_, upper, _), (lower, _, _) in zip(self.bins, self.bins[1:]):
+            if lower < upper:
+                raise TableError(f"{source}: width bins overlap at {lower:g} um")
+
+    def size(self, gm_id, id_a, l_um=None, min_gm_ro=None):
+        answers = []
+        for least, greatest, table in self.bins:
+            try:
+                point = table.size(gm_id, id_a, l_um, min_gm_ro)
+            except TableError as error:
+                answers.append(str(error))
+                continue
+            if least <= point.w_um < greatest:
+                return point
+            answers.append(f"bin {least:g}..{greatest:g} um gives W={point.w_um:g} um, outside it")
+        raise TableError(f"no width bin of {self.device} {self.process} holds its own answer for gm/ID "
+                         f"{gm_id:g} at {id_a:g} A ({'; '.join(answers)}); change L or the current")
+
+
 def table_path(device, process, table_dir=None):
     return Path(table_dir or os.environ.get("GMID_TABLES") or TABLE_DIR) / f"{device}_{process}.csv"
 
@@ -144,7 +181,7 @@ def load(device, process="tt", kit=KIT, table_dir=None):
         raise TableError(f"{path}: unreadable row ({error})") from None
     if data.size == 0:
         raise TableError(f"{path}: no rows")
-    return Table(device, process, data, source=str(path))
+    return BinnedTable(device, process, data, source=str(path))
 
 
 def size(device, gm_id, id_a, l_um=None, min_gm_ro=None, process="tt", kit=KIT, table_dir=None):

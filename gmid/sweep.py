@@ -1,7 +1,9 @@
-"""Sweep nfet_01v8 or pfet_01v8 over VGS and L in one ngspice run and write its table."""
+"""Sweep nfet_01v8 or pfet_01v8 over VGS and L, one device in each of the kit's width bins, in one ngspice run."""
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -9,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .lookup import COLUMNS, DEVICES, KIT, PROCESSES
+from .lookup import COLUMNS, DEVICES, KIT, MIN_WIDTH_UM, PROCESSES
 
-LENGTHS_UM = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
-WIDTH_UM = 5.0
+LENGTHS_UM = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0]
+# the open top bin is swept at 26.5 um, the middle of the widths drawn in it (7 to 100 um)
+TOP_BIN_WIDTH_UM = 26.5
 VDS = 0.9
 TEMP_C = 27.0
 VGS_STEP = 0.01
@@ -23,7 +26,7 @@ DECK = """gm/ID sweep of {device} at {process}
 .temp {temp}
 vd d 0 {vds}
 vg g 0 0
-xm d g 0 0 sky130_fd_pr__{device} w={width} l={{length}} nf=1 ad={diff_area} as={diff_area} pd={diff_perim} ps={diff_perim}
+{devices}
 .save {saves}
 .control
 set num_threads=1
@@ -43,29 +46,64 @@ wrdata {out} {vectors}
 """
 
 
-def _device_probe(device, name):
-    return f"@m.xm.msky130_fd_pr__{device}[{name}]"
+PROBES = ("id", "gm", "gds", "cgg")
 
 
-def deck_text(device, process, lib, out_dir):
+def width_bins(device, models_file):
+    """The kit's width bins of one device, as (least, greatest) in um, from its binned model cards."""
+    text = Path(models_file).read_text()
+    card = re.search(rf"^M\S*\s+d g s b (\w+)\s", text[text.find(f"subckt  sky130_fd_pr__{device} "):], re.M)
+    if card is None:
+        raise RuntimeError(f"no model card of {device} in {models_file}")
+    bins = set()
+    for body in re.findall(rf"^\.model {card.group(1)}\.\d+ .*?(?=^\.model|\Z)", text, re.M | re.S):
+        least = re.search(r"wmin\s*=\s*([0-9.eE+-]+)", body)
+        greatest = re.search(r"wmax\s*=\s*([0-9.eE+-]+)", body)
+        if least and greatest:
+            bins.add((round(float(least.group(1)) * 1e6, 4), round(float(greatest.group(1)) * 1e6, 4)))
+    bins = sorted(pair for pair in bins if pair[1] > MIN_WIDTH_UM)
+    if not bins:
+        raise RuntimeError(f"no width bins of {device} in {models_file}")
+    return bins
+
+
+def sweep_width(least, greatest):
+    if greatest > 100:
+        return TOP_BIN_WIDTH_UM
+    return round(math.sqrt(max(least, MIN_WIDTH_UM) * greatest), 2)
+
+
+def _device_probe(device, index, name):
+    return f"@m.xm{index}.msky130_fd_pr__{device}[{name}]"
+
+
+def deck_text(device, process, lib, out_dir, bins):
     sign = -1.0 if device.startswith("pfet") else 1.0
-    probes = [_device_probe(device, name) for name in ("id", "gm", "gds", "cgg")]
+    lines, probes = [], []
+    for index, (least, greatest) in enumerate(bins):
+        width = sweep_width(least, greatest)
+        lines.append(f"xm{index} d g 0 0 sky130_fd_pr__{device} w={width} l={{length}} nf=1 "
+                     f"ad={round(width * 0.29, 4)} as={round(width * 0.29, 4)} "
+                     f"pd={round(2 * (width + 0.29), 4)} ps={round(2 * (width + 0.29), 4)}")
+        probes += [_device_probe(device, index, name) for name in PROBES]
     runs = []
     for index, length in enumerate(LENGTHS_UM):
         runs.append(RUN.format(length=length, vgs_max=sign * 1.8, step=sign * VGS_STEP,
                                out=os.path.join(out_dir, f"l{index}.txt"),
                                vectors=" ".join(probes)))
     return DECK.format(device=device, process=process, lib=lib, temp=TEMP_C,
-                       vds=sign * VDS, width=WIDTH_UM,
-                       diff_area=round(WIDTH_UM * 0.29, 4), diff_perim=round(2 * (WIDTH_UM + 0.29), 4),
+                       vds=sign * VDS, devices="\n".join(lines),
                        saves=" ".join(probes), runs="".join(runs))
 
 
-def _read_run(path):
+def _read_run(path, count):
     rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.shape[1] != 1 + len(PROBES) * count:
+        raise RuntimeError(f"{path}: {rows.shape[1]} columns, expected {1 + len(PROBES) * count}")
     vgs = np.abs(rows[:, 0])
-    ident, gm, gds, cgg = (np.abs(rows[:, column]) for column in (1, 2, 3, 4))
-    return vgs, ident, gm, gds, cgg
+    for index in range(count):
+        first = 1 + len(PROBES) * index
+        yield (vgs,) + tuple(np.abs(rows[:, first + offset]) for offset in range(len(PROBES)))
 
 
 def sweep(device, process, out_path, pdk_root=None):
@@ -77,10 +115,11 @@ def sweep(device, process, out_path, pdk_root=None):
     lib = Path(pdk_root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
         raise FileNotFoundError(f"no model library at {lib}")
+    bins = width_bins(device, lib.parent / "continuous" / "models_fet.spice")
 
     with tempfile.TemporaryDirectory(prefix="gmid_") as work:
         deck = Path(work) / "sweep.sp"
-        deck.write_text(deck_text(device, process, lib, work))
+        deck.write_text(deck_text(device, process, lib, work, bins))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
         log = result.stdout + result.stderr
         if result.returncode != 0 or "error" in log.lower():
@@ -88,21 +127,25 @@ def sweep(device, process, out_path, pdk_root=None):
 
         rows = []
         for index, length in enumerate(LENGTHS_UM):
-            vgs, ident, gm, gds, cgg = _read_run(Path(work) / f"l{index}.txt")
-            keep = ident > 1e-13
-            vgs, ident, gm, gds, cgg = vgs[keep], ident[keep], gm[keep], gds[keep], cgg[keep]
-            if len(vgs) < 20:
-                raise RuntimeError(f"sweep of {device} {process} at L={length} has too few points")
-            gm_id = gm / ident
-            id_w = ident / WIDTH_UM
-            ft = gm / (2 * np.pi * cgg)
-            gm_ro = gm / gds
-            rows.append(np.column_stack([np.full(len(vgs), length), vgs, gm_id, id_w, ft, gm_ro]))
+            runs = _read_run(Path(work) / f"l{index}.txt", len(bins))
+            for (least, greatest), (vgs, ident, gm, gds, cgg) in zip(bins, runs):
+                keep = ident > 1e-13
+                vgs, ident, gm, gds, cgg = vgs[keep], ident[keep], gm[keep], gds[keep], cgg[keep]
+                if len(vgs) < 20:
+                    raise RuntimeError(f"sweep of {device} {process} at W={least}..{greatest} L={length} "
+                                       "has too few points")
+                width = sweep_width(least, greatest)
+                gm_id = gm / ident
+                id_w = ident / width
+                ft = gm / (2 * np.pi * cgg)
+                gm_ro = gm / gds
+                rows.append(np.column_stack([np.full(len(vgs), max(least, MIN_WIDTH_UM)), np.full(len(vgs), greatest),
+                                             np.full(len(vgs), length), vgs, gm_id, id_w, ft, gm_ro]))
 
     table = np.vstack(rows)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    header = (f"# kit={KIT} device={device} process={process} temp={TEMP_C} vds={VDS} w_um={WIDTH_UM}\n"
+    header = (f"# kit={KIT} device={device} process={process} temp={TEMP_C} vds={VDS} one width a bin\n"
               + ",".join(COLUMNS))
     np.savetxt(out_path, table, delimiter=",", header=header, comments="", fmt="%.6g")
     return out_path

@@ -1,9 +1,13 @@
 import math
+import os
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gmid.lookup import COLUMNS, Table, TableError, load
+from gmid.lookup import COLUMNS, BinnedTable, Table, TableError, load
 
 # synthetic EKV device: IC = ln(1 + exp(x))^2 with x = (VGS - VT) / (2 n UT)
 N_SLOPE = 1.3
@@ -25,12 +29,21 @@ def ekv(vgs, length):
     return gm_id, id_w, ft, gm_ro
 
 
-def synthetic_rows():
+def synthetic_rows(scale=1.0):
     rows = []
     vgs = np.arange(0.0, 1.8001, 0.005)
     for length in LENGTHS:
         gm_id, id_w, ft, gm_ro = ekv(vgs, length)
-        rows.append(np.column_stack([np.full(len(vgs), length), vgs, gm_id, id_w, ft, gm_ro]))
+        rows.append(np.column_stack([np.full(len(vgs), length), vgs, gm_id, scale * id_w, ft, gm_ro]))
+    return np.vstack(rows)
+
+
+def binned_rows(bins):
+    """Rows of a table file: (least, greatest, scale of ID/W) for each bin."""
+    rows = []
+    for least, greatest, scale in bins:
+        curves = synthetic_rows(scale)
+        rows.append(np.column_stack([np.full(len(curves), least), np.full(len(curves), greatest), curves]))
     return np.vstack(rows)
 
 
@@ -56,7 +69,8 @@ def table():
 @pytest.fixture
 def table_dir(tmp_path):
     header = "# synthetic\n" + ",".join(COLUMNS)
-    np.savetxt(tmp_path / "nfet_01v8_tt.csv", synthetic_rows(), delimiter=",", header=header, comments="")
+    np.savetxt(tmp_path / "nfet_01v8_tt.csv", binned_rows([(0.42, 1000.0, 1.0)]), delimiter=",",
+               header=header, comments="")
     return tmp_path
 
 
@@ -130,7 +144,7 @@ def test_missing_table(tmp_path):
 def test_garbled_table(table_dir):
     path = table_dir / "nfet_01v8_tt.csv"
     lines = path.read_text().splitlines()
-    lines[5] = "0.5,0.02,abc,1e-9,1,1"
+    lines[5] = "0.42,1000,0.5,0.02,abc,1e-9,1,1"
     path.write_text("\n".join(lines))
     with pytest.raises(TableError, match="unreadable"):
         load("nfet_01v8", "tt", table_dir=table_dir)
@@ -146,7 +160,77 @@ def test_table_without_header(table_dir):
 def test_swapped_columns_are_caught(table_dir):
     path = table_dir / "nfet_01v8_tt.csv"
     lines = path.read_text().splitlines()
-    lines[1] = "vgs,l_um,gm_id,id_w,ft,gm_ro"
+    lines[1] = "w_min_um,w_max_um,vgs,l_um,gm_id,id_w,ft,gm_ro"
     path.write_text("\n".join(lines))
     with pytest.raises(TableError, match="header"):
         load("nfet_01v8", "tt", table_dir=table_dir)
+
+
+# width bins: a narrow bin that carries 0.7 of the current density of a wide one
+NARROW_WIDE = [(0.42, 7.0, 0.7), (7.0, 1000.0, 1.0)]
+
+
+@pytest.mark.parametrize("order", [NARROW_WIDE, NARROW_WIDE[::-1]])
+def test_size_comes_from_the_bin_that_holds_it(order):
+    table = BinnedTable("pfet_01v8", "tt", binned_rows(order), source="synthetic")
+    wide = table.size(15.0, 20e-6, l_um=1.0)
+    narrow = table.size(15.0, 0.2e-6, l_um=1.0)
+    wide_width, _ = expected_width(15.0, 20e-6, 1.0)
+    narrow_width, _ = expected_width(15.0, 0.2e-6, 1.0)
+    assert wide.w_um >= 7.0 and wide.w_um == pytest.approx(wide_width, rel=0.01)
+    assert narrow.w_um < 7.0 and narrow.w_um == pytest.approx(narrow_width / 0.7, rel=0.01)
+
+
+def test_no_bin_holding_its_own_answer_fails():
+    # 7.6 um in the narrow bin's density and 5.3 um in the wide one's: neither bin holds its answer
+    width, _ = expected_width(15.0, 1e-6, 1.0)
+    table = BinnedTable("pfet_01v8", "tt", binned_rows(NARROW_WIDE), source="synthetic")
+    current = 1e-6 * 6.3 / width
+    with pytest.raises(TableError, match="no width bin"):
+        table.size(15.0, current, l_um=1.0)
+
+
+def test_overlapping_bins_fail():
+    with pytest.raises(TableError, match="overlap"):
+        BinnedTable("pfet_01v8", "tt", binned_rows([(0.42, 8.0, 1.0), (7.0, 1000.0, 1.0)]), source="synthetic")
+
+
+KIT_DECK = """gm/ID tool against the kit
+.lib {lib} tt
+.temp 27
+vd d 0 {vds}
+vg g 0 {vgs}
+xm d g 0 0 sky130_fd_pr__{device} w={w} l={l} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}
+.control
+set num_threads=1
+op
+let current = abs(i(vd))
+print current
+.endc
+.end
+"""
+
+
+def kit_current(tmp_path, device, point):
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    sign = -1 if device.startswith("pfet") else 1
+    deck = tmp_path / f"{device}.sp"
+    deck.write_text(KIT_DECK.format(lib=lib, device=device, vds=sign * 0.9, vgs=sign * point.vgs, w=point.w_um,
+                                    l=point.l_um, area=round(point.w_um * 0.29, 3),
+                                    perimeter=round(2 * (point.w_um + 0.29), 3)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = re.search(r"^current\s*=\s*([0-9.eE+-]+)", result.stdout, re.M)
+    assert result.returncode == 0 and found, result.stdout[-2000:] + result.stderr[-2000:]
+    return float(found.group(1))
+
+
+# the input pair's size and a bias unit's, in two bins other than the one at 5 um;
+# a table swept at 5 um alone was 27 % off on the first
+@pytest.mark.parametrize("device, gm_id, current, length", [
+    ("pfet_01v8", 19.0, 2.8e-6, 1.0),
+    ("nfet_01v8", 20.0, 90e-9, 8.0),
+])
+def test_tool_against_the_kit(tmp_path, device, gm_id, current, length):
+    point = load(device, "tt").size(gm_id, current, l_um=length)
+    assert not 3.0 <= point.w_um < 7.0
+    assert kit_current(tmp_path, device, point) == pytest.approx(current, rel=0.08)
