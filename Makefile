@@ -7,7 +7,7 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/g
 SIGNOFF ?= signoff
 CONFIG := signoff/kelsense.toml
 
-.PHONY: all setup gmid cosim main test check blocks crossings plots clean
+.PHONY: all setup gmid cosim main test check blocks crossings mismatch plots clean
 
 all: gmid cosim
 
@@ -44,21 +44,45 @@ check: setup gmid cosim
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
 
 # block benches outside CI at the three corners; the record is committed
-# loop margins and start-up are the channel benches' own, so crossings runs those through signoff sim
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
 BLOCK_BENCHES := stage2_step trim_reach vcm_gain comparator_decision
-SUPPLY_CROSSINGS := ff_1v90_70c:1.7 ss_1v70_0c:1.9
-
-CROSSINGS := ff_1v70_70c ss_1v90_0c ss_1v70_0c_rlow ff_1v90_70c_rhigh
 RECORD := blocks
+
+# crossings of the specification's ranges, defined in benches/records.toml
+RECORDS := benches/records.toml
+CROSSINGS := ss_1v90_0c ff_1v70_70c ss_1v70_0c_rlow ff_1v90_70c_rhigh
+CROSSING_BENCHES := startup stability ac noise psrr cmrr calibration channel
+MISMATCH_SEEDS := 30
 
 crossings: gmid cosim
 	$(MAKE) blocks CORNERS="$(CROSSINGS)" RECORD=crossings
-	@for crossing in $(SUPPLY_CROSSINGS); do \
-	  for bench in stability startup; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $${crossing%:*} --at vdd=$${crossing#*:} | grep '^row' || exit 1; \
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    samples=0; [ $$bench = cmrr ] && samples=8; \
+	    command="signoff sim $(RECORDS) $$bench --corner $$corner --samples $$samples"; \
+	    echo "\$$ $$command"; \
+	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $$corner --samples $$samples > build/crossing.log 2>&1; \
+	    grep -E "^($$bench|row) " build/crossing.log || { cat build/crossing.log; exit 1; }; \
 	  done; \
 	done | tee -a doc/records/crossings.txt; test $${PIPESTATUS[0]} -eq 0
+
+# mismatch over fixed seeds at the three corners: calibration, cmrr and the comparator's own offset
+mismatch: gmid cosim
+	@mkdir -p doc/records
+	@{ echo "# $(MISMATCH_SEEDS) fixed seeds at each corner, schematic netlists, written by make mismatch"; \
+	for corner in $(CORNERS); do \
+	  echo "\$$ signoff sim $(CONFIG) calibration --corner $$corner --samples $(MISMATCH_SEEDS)"; \
+	  $(SIGNOFF) sim $(CONFIG) calibration --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
+	  $(PYTHON) benches/records.py build/signoff/kelsense.sim.calibration/spec/calibration \
+	    untrimmed_mv:from=0 offset_mv:max code:from=16 cal_time_us:max || { cat build/mismatch.log; exit 1; }; \
+	  echo "\$$ signoff sim $(CONFIG) cmrr --corner $$corner --samples $(MISMATCH_SEEDS)"; \
+	  $(SIGNOFF) sim $(CONFIG) cmrr --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
+	  $(PYTHON) benches/records.py build/signoff/kelsense.sim.cmrr/spec/cmrr cmrr_50_db:min || { cat build/mismatch.log; exit 1; }; \
+	  echo "\$$ signoff sim $(RECORDS) comparator_offset --corner $$corner --samples $(MISMATCH_SEEDS)"; \
+	  $(SIGNOFF) sim $(RECORDS) comparator_offset --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
+	  $(PYTHON) benches/records.py build/signoff/records.sim.comparator_offset/spec/comparator_offset \
+	    offset_mv:from=0 || { cat build/mismatch.log; exit 1; }; \
+	done; } | tee doc/records/mismatch.txt; test $${PIPESTATUS[0]} -eq 0
 
 blocks:
 	@mkdir -p build doc/records && ln -sfn ../ip build/ip

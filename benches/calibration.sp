@@ -1,6 +1,6 @@
 kelsense calibration: power-up, reset release, search and release under the disturbed supply
 .include ../ip/kelsense.sp
-.param electrode_offset=50m tone=0 tone_start=1
+.param electrode_offset=50m tone=0 tone_start=1 r_electrode=10k
 .param static_supply={vdd} t_release=40.25u timer_level=10m timer_delay=0 static_run=0
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
@@ -12,8 +12,8 @@ kelsense calibration: power-up, reset release, search and release under the dist
 set num_threads=1
 
 * the seed places a timer edge of either polarity inside the opening of cal_reset
-* cal_reset falls at the clock's falling edge 89.5 us after the first rising edge that follows t_release
-let t_open = 130u
+* cal_reset falls at the clock's falling edge 101.5 us after the first rising edge that follows t_release
+let t_open = 142u
 let sample = $rndseed - 1
 let position = sample - 4*floor(sample/4)
 let polarity = floor(sample/4) - 2*floor(sample/8)
@@ -22,7 +22,7 @@ let timer_delay = t_edge - 10u*polarity - 20u*floor((t_edge - 10u*polarity)/20u)
 alterparam timer_delay = $&timer_delay
 reset
 
-tran 5n 165u 0 50n
+tran 5n 177u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata calibration_wave.txt v(vout) v(vmid) v(cal_done)
@@ -40,19 +40,19 @@ let untrimmed_mv = (untrimmed - mid_untrimmed)*1e3
 
 * offset after calibration, averaged over ten clock cycles
 let error = v(vout) - v(vmid)
-meas tran offset_tran avg error from=150u to=160u
-meas tran idd avg i(vsupply) from=150u to=160u
+meas tran offset_tran avg error from=162u to=172u
+meas tran idd avg i(vsupply) from=162u to=172u
 meas tran supply_mean avg v(supply) from=100u to=140u
 let idd_ua = -idd*1e6
 meas tran vcm_release find v(xdut.vcm) at=41u
-meas tran vcm_done find v(xdut.vcm) at=150u
+meas tran vcm_done find v(xdut.vcm) at=162u
 let vcm_drift_mv = (vcm_done - vcm_release)*1.8e3
 
-meas tran code4 find v(fsm_t4) at=160u
-meas tran code3 find v(fsm_t3) at=160u
-meas tran code2 find v(fsm_t2) at=160u
-meas tran code1 find v(fsm_t1) at=160u
-meas tran code0 find v(fsm_t0) at=160u
+meas tran code4 find v(fsm_t4) at=172u
+meas tran code3 find v(fsm_t3) at=172u
+meas tran code2 find v(fsm_t2) at=172u
+meas tran code1 find v(fsm_t1) at=172u
+meas tran code0 find v(fsm_t0) at=172u
 let final4 = code4 gt 0.9
 let final3 = code3 gt 0.9
 let final2 = code2 gt 0.9

@@ -1,6 +1,6 @@
 kelsense channel: self-calibration under the disturbed supply, then a 1 mV tone at 1 kHz
 .include ../ip/kelsense.sp
-.param electrode_offset=50m tone=1m tone_start=150u
+.param electrode_offset=50m tone=1m tone_start=162u r_electrode=10k
 .param static_supply={vdd} t_release=40.25u timer_level=10m timer_delay=3.3u static_run=0
 .param final4=1 final3=0 final2=0 final1=0 final0=0
 .include fixture_logic.sp
@@ -24,11 +24,11 @@ linearize v(vout)
 wrdata tone.txt v(vout)
 setplot previous
 
-meas tran code4 find v(fsm_t4) at=160u
-meas tran code3 find v(fsm_t3) at=160u
-meas tran code2 find v(fsm_t2) at=160u
-meas tran code1 find v(fsm_t1) at=160u
-meas tran code0 find v(fsm_t0) at=160u
+meas tran code4 find v(fsm_t4) at=172u
+meas tran code3 find v(fsm_t3) at=172u
+meas tran code2 find v(fsm_t2) at=172u
+meas tran code1 find v(fsm_t1) at=172u
+meas tran code0 find v(fsm_t0) at=172u
 let code = 16*(code4 gt 0.9) + 8*(code3 gt 0.9) + 4*(code2 gt 0.9) + 2*(code1 gt 0.9) + (code0 gt 0.9)
 
 echo "cal_time_us = $&cal_time_us"

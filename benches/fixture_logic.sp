@@ -13,8 +13,8 @@ rsupply supply vdd 2
 velectrode_cm electrode_cm 0 {vdd/2}
 velectrode_n electrode_n electrode_cm 0
 velectrode_diff electrode_p electrode_n sin({electrode_offset} {tone} 1k {tone_start})
-relectrode_p electrode_p inp 10k
-relectrode_n electrode_n inn 10k
+relectrode_p electrode_p inp {r_electrode}
+relectrode_n electrode_n inn {r_electrode}
 
 * adc mid-scale reference without the disturbance, and sampling capacitor
 vreference_mid reference_mid 0 {vdd/2}

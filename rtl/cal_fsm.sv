@@ -1,7 +1,7 @@
 module cal_fsm #(
     parameter int INIT_CYCLES = 16,
     parameter int SETTLE_CYCLES = 14,
-    parameter int SHORT_CYCLES = 8,
+    parameter int SHORT_CYCLES = 20,
     parameter int RELEASE_CYCLES = 8
 ) (
     input  logic       clk,

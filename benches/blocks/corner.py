@@ -1,24 +1,18 @@
 #!/usr/bin/env python3
-"""Print the model header of one corner of signoff/kelsense.limits.toml for a plain ngspice block bench."""
+"""Print the model header of one corner of signoff/kelsense.limits.toml or benches/records.toml for a plain ngspice block bench."""
 
 import os
 import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "kelsense.limits.toml"
-
-# crossings of the specification's ranges, run outside CI by make crossings
-CROSSINGS = [
-    {"name": "ff_1v70_70c", "process": "ff", "vdd": 1.7, "temp": 70, "res": "low", "cap": "low"},
-    {"name": "ss_1v90_0c", "process": "ss", "vdd": 1.9, "temp": 0, "res": "high", "cap": "high"},
-    {"name": "ss_1v70_0c_rlow", "process": "ss", "vdd": 1.7, "temp": 0, "res": "low", "cap": "low"},
-    {"name": "ff_1v90_70c_rhigh", "process": "ff", "vdd": 1.9, "temp": 70, "res": "high", "cap": "high"},
-]
+ROOT = Path(__file__).resolve().parents[2]
+# the locked corners, and the crossings that make crossings runs outside CI
+CORNER_FILES = [ROOT / "signoff" / "kelsense.limits.toml", ROOT / "benches" / "records.toml"]
 
 
 def header(name, pdk_root):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS}
+    corners = {corner["name"]: corner for path in CORNER_FILES for corner in tomllib.loads(path.read_text())["corner"]}
     if name not in corners:
         raise SystemExit(f"corner.py: no corner {name}; known: {' '.join(corners)}")
     corner = corners[name]
