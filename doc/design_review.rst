@@ -112,3 +112,13 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - broke offset at tt and ss
      - cal_fsm holds cal_short and cal_reset high through the chip's reset.
      - calibration
+   * - FC3
+     - The gm/ID tables were swept at W = 5 um, but the kit bins its models by width, so a 6 x 100/1 um pfet at VSG = 0.823 V carried 2.18 uA where the tables predicted 2.98 uA.
+     - sizes and comments off by up to 27 %
+     - The sweep places one device in each of the kit's six width bins (read from the model cards), and the look-up takes a size from the bin that holds its own answer. The tables now reach L = 20 um.
+     - pytest (test_tool_against_the_kit: the input pair's size and a bias unit's size in two other bins, within 8 % of an ngspice run of the kit)
+   * - FC7
+     - The 8 cycles between cal_short and cal_reset leave 1.4 % of a 50 mV electrode offset on Cin at 100 kohm electrodes, about 140 mV at vout.
+     - offset in use with unprepared skin
+     - The largest electrode impedance is 100 kohm. cal_fsm waits 20 cycles, 9.8 time constants of 100 kohm and 20.5 pF, and calibration still ends within 110 us.
+     - own row offset_100k (calibration with 100 kohm electrodes at every corner)
