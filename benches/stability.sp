@@ -45,6 +45,15 @@ xst2_feedback vout sum vcm 0 stage2_feedback
 xdac vdd 0 sum ib_dac high low low high low high low high low high search search_b trim_dac
 xcmp vdd 0 vout vmid low comparator_out comparator
 
+* reset_gate held at one level of its slow fall, through a resistor that the sweep lowers to 1 ohm
+vreset_gate_hold reset_gate_hold 0 0
+rreset_gate_hold reset_gate_hold reset_gate 1e15
+
+* the comparator's set-reset latch holds its state while the clock is low
+* The operating point needs gmin stepping, which drops a .nodeset, and then settles on the latch's metastable
+* point with both outputs near 0.88 V. A pull-down on the output gives the solution a side to fall to.
+rlatch_hold comparator_out 0 10k
+
 * wire loads, estimates as in kelsense.sp
 cw_vcm vcm 0 50f
 cw_lna_out lna_out 0 20f
@@ -74,6 +83,8 @@ foreach state run calibration
     set loops = ( lna buf )
   end
   op
+  echo "latch_out = $&v(comparator_out)"
+  echo "latch_outb = $&v(xcmp.outb)"
   foreach loop $loops
     set load = vcm
     strcmp is_lna "$loop" "lna"
@@ -97,6 +108,35 @@ foreach state run calibration
     let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
     wrdata loop_{$state}_{$loop}.txt loop_gain
   end
+end
+
+* lna in reset with reset_gate held at each level of its fall, so that the order in which the feedback and
+* compensation switches open is covered
+* cal_reset_b is high while reset_gate falls, as in the release
+op
+let supply_now = v(supply)
+set supply_level = "$&supply_now"
+alter vreset_b = $supply_level
+alter rreset_gate_hold = 1
+foreach level 1900 1800 1700 1600 1500 1400 1350 1300 1250 1200 1150 1100 1050 1000 950 900 850 800 750 700 650 600 500 400 200 0
+  let gate_level = $level/1000
+  let above_supply = gate_level - $supply_level
+  if above_supply > 0
+    continue
+  end
+  alter vreset_gate_hold = $&gate_level
+  op
+  alter @vprobe_lna[acmag]=1
+  ac dec 40 1 100meg
+  let loop_voltage = -v(lna_amp)/v(lna_out)
+  set voltage_plot = $curplot
+  alter @vprobe_lna[acmag]=0
+  alter @iprobe_lna[acmag]=1
+  ac dec 40 1 100meg
+  alter @iprobe_lna[acmag]=0
+  let loop_current = (1 - i(vprobe_lna))/i(vprobe_lna)
+  let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
+  wrdata loop_calibration_gate{$level}mv.txt loop_gain
 end
 .endc
 .end

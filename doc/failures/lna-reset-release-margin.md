@@ -1,0 +1,7 @@
+# LNA phase margin while the reset switch opens
+
+The stability testbench holds reset_gate at fixed levels from vdd down to 0 V and reads the LNA loop gain at each level. With the switches fully on or fully off the margin meets the row, but in between it falls to 18 degrees at tt_1v80_27c (1.2 V), 8 degrees at ss_1v70_0c (1.15 V) and 15 degrees at ff_1v90_70c (1.1 V). The band below 45 degrees is about 0.3 V wide at every corner.
+
+The compensation switch was suspected first, because its body is at vss and it sees a higher threshold than the feedback switch. Two trials on a copy of the design ruled it out as the main cause. With the compensation switch driven by its own gate, held fully on until the feedback switch has stopped conducting, the worst level still gave 19 degrees at tt_1v80_27c. With its body at out instead, the worst level was 35 degrees.
+
+The dip comes from the feedback switch itself. While it is partly on, its resistance and Cin + Cp form a pole, and Cf across the switch gives a zero that lies higher by (Cin + Cf + Cp)/Cf, about 45. Somewhere in the fall the loop crosses over between that pole and zero, where the feedback factor lags by up to about 73 degrees. A single-pole amplifier then has about 17 degrees of margin, whatever its bandwidth. A fix has to narrow that pole-zero spacing while the switch opens, or add phase lead to the amplifier near 0.15 of its reset bandwidth. Neither is designed yet.
