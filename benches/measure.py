@@ -178,6 +178,10 @@ def report_noise(folder):
     return {f"{group}_uvrms": value * 1e6 for group, value in shares.items()}
 
 
+# run and calibration at the switches' end levels; release with reset_gate held at each level of its fall
+MARGIN_FIGURES = {"run": "pm_deg", "calibration": "pm_reset_deg", "release": "pm_release_deg"}
+
+
 def report_stability(folder):
     figures = {}
     files = sorted(folder.glob("loop_*.txt"))
@@ -185,10 +189,12 @@ def report_stability(folder):
         raise MeasureError(f"no loop_*.txt in {folder}")
     for path in files:
         _, state, loop = path.stem.split("_", 2)
+        if state not in MARGIN_FIGURES:
+            raise MeasureError(f"{path.name}: unknown loop state {state}")
         names, data = read_table(path)
         frequency = np.real(column(names, data, names[0]))
         margin, crossover = phase_margin(frequency, column(names, data, "loop_gain"))
-        figures.setdefault("pm_reset_deg" if state == "calibration" else "pm_deg", []).append(margin)
+        figures.setdefault(MARGIN_FIGURES[state], []).append(margin)
         figures[f"crossover_{state}_{loop}_hz"] = crossover
     return figures
 

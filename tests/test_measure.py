@@ -175,3 +175,29 @@ def test_report_calibration_prints_the_worse_offset(monkeypatch, tmp_path, capsy
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "calibration"]) == 0
     assert "offset_mv = 7.25" in capsys.readouterr().out
+
+
+def write_loop(path, second):
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole_loop(frequency, 1000, 100, second)
+    rows = "".join(f"{f:.10e} {value.real:.10e} {value.imag:.10e}\n" for f, value in zip(frequency, loop))
+    path.write_text("frequency loop_gain loop_gain\n" + rows)
+
+
+def test_report_stability_sorts_margins_by_state(monkeypatch, tmp_path, capsys):
+    write_loop(tmp_path / "loop_run_lna.txt", 1e6)
+    write_loop(tmp_path / "loop_calibration_buf.txt", 1e5)
+    write_loop(tmp_path / "loop_release_gate900mv.txt", 3e5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "stability"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if line.startswith("pm_"))
+    assert float(figures["pm_deg"]) == pytest.approx(expected_margin(1000, 100, 1e6)[0], abs=0.5)
+    assert float(figures["pm_reset_deg"]) == pytest.approx(expected_margin(1000, 100, 1e5)[0], abs=0.5)
+    assert float(figures["pm_release_deg"]) == pytest.approx(expected_margin(1000, 100, 3e5)[0], abs=0.5)
+
+
+def test_report_stability_refuses_an_unknown_state(monkeypatch, tmp_path, capsys):
+    (tmp_path / "loop_idle_lna.txt").write_text((CASES / "loop_run_lna.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "stability"]) == 1
+    assert "unknown loop state idle" in capsys.readouterr().err
