@@ -7,9 +7,9 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/g
 SIGNOFF ?= signoff
 CONFIG := signoff/kelsense.toml
 
-.PHONY: all setup gmid cosim main test check blocks crossings plots clean
+.PHONY: all setup gmid cosim layout main test check blocks crossings plots clean
 
-all: gmid cosim
+all: gmid cosim layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -27,6 +27,15 @@ build/cosim/cal_fsm.so: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b vlnggen -- --top-module cal_fsm_cosim ../../rtl/cal_fsm.sv ../../rtl/cal_fsm_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
+
+layout: build/gds/lna.gds
+
+# the kit's device generators draw the devices, so the run needs Magic and the sky130A kit
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/gds/lna.gds: layout/lna.tcl
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/lna.tcl > lna.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/lna.log; exit 1; }
 
 # the whole channel at the typical corner: calibration, then the 1 kHz tone
 main: setup gmid cosim

@@ -144,7 +144,4 @@ xn_release reset_gate cal_reset_b starve vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 xn_starve starve ps_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xc_release reset_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* wire loads, estimates
-cw_inv inv vss 20f
-cw_noninv noninv vss 20f
 .ends
