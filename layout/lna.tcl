@@ -149,8 +149,9 @@ proc tap_ring {ctype dtype x1 y1 x2 y2 {pitch 5.0}} {
         via mcon $a2 $y
     }
 }
-set pair_bottom [expr {$pair_y-16}]
-set pair_top [expr {$pair_y+16}]
+# ring 2 um from the fingers: no point of p-diffusion may lie 15 um or more from an n-tap
+set pair_bottom [expr {$pair_y-14.5}]
+set pair_top [expr {$pair_y+14.5}]
 tap_ring nsc nsd $pair_left $pair_bottom $pair_right $pair_top
 rect nwell [expr {$pair_left-1.2}] [expr {$pair_bottom-1.2}] [expr {$pair_right+1.2}] [expr {$pair_top+1.2}]
 foreach x [list [expr {$pair_left+0.45}] [expr {$pair_right-0.45}]] {
@@ -165,19 +166,22 @@ set mirror_x0 46.0
 set mirror_pitch 5.6
 set mirror_y 25.0
 set mirror_kinds {dummy d1 n1 n1 d1 dummy}
+# a p-tap column splits the row in the middle, within 15 um of every n-diffusion
+set mirror_gap 2.5
+proc mx {u} { global mirror_x0 mirror_pitch mirror_gap; expr {$mirror_x0 + $u*$mirror_pitch + ($u >= 3 ? $mirror_gap : 0)} }
 set top_y [expr {$mirror_y+20.29}]
 set low_y [expr {$mirror_y-20.29}]
 set mirror_left [expr {$mirror_x0-4.5}]
-set mirror_right [expr {$mirror_x0+5*$mirror_pitch+4.5}]
+set mirror_right [expr {[mx 5]+4.5}]
 hwire metal2 $low_y [expr {$mirror_left+0.45}] [expr {$mirror_right+3.5}] 0.5
 foreach y [list [expr {$mirror_y+10}] [expr {$mirror_y-10}]] {
-    hwire metal2 $y [expr {$mirror_x0+$mirror_pitch-2.5}] [expr {$mirror_x0+4*$mirror_pitch+2.5}] 0.4
+    hwire metal2 $y [expr {[mx 1]-2.5}] [expr {[mx 4]+2.5}] 0.4
 }
 set d1_units {}
 set n1_units {}
-vwire metal2 [expr {$mirror_x0+$mirror_pitch-2.3}] [expr {$mirror_y-10}] [expr {$mirror_y+10}] 0.4
+vwire metal2 [expr {[mx 1]-2.3}] [expr {$mirror_y-10}] [expr {$mirror_y+10}] 0.4
 for {set u 0} {$u < 6} {incr u} {
-    set x [expr {$mirror_x0 + $u*$mirror_pitch}]
+    set x [mx $u]
     place mirror_$u $mirror_unit $x $mirror_y 90
     set kind [lindex $mirror_kinds $u]
     via via1 $x $low_y
@@ -213,6 +217,13 @@ hwire metal2 $mirror_y [expr {[lindex $n1_units 0]+1.0}] [expr {[lindex $n1_unit
 set mirror_bottom [expr {$mirror_y-22.5}]
 set mirror_top [expr {$mirror_y+22.0}]
 tap_ring psc psd $mirror_left $mirror_bottom $mirror_right $mirror_top
+set tap_x [expr {([mx 2]+[mx 3])/2}]
+rect psd [expr {$tap_x-0.25}] [expr {$mirror_y-19}] [expr {$tap_x+0.25}] [expr {$mirror_y+19}]
+rect psc [expr {$tap_x-0.085}] [expr {$mirror_y-18.7}] [expr {$tap_x+0.085}] [expr {$mirror_y+18.7}]
+rect locali [expr {$tap_x-0.15}] [expr {$low_y+0.3}] [expr {$tap_x+0.15}] [expr {$mirror_y-18.7}]
+via mcon $tap_x [expr {$low_y+0.55}]
+vwire metal1 $tap_x $low_y [expr {$low_y+0.7}] 0.29
+via via1 $tap_x $low_y
 foreach x [list [expr {$mirror_left+0.45}] [expr {$mirror_right-0.45}]] { via via1 $x $low_y }
 
 # supply rails on metal4
@@ -504,7 +515,7 @@ stack $vss_spine $vss_y 1 4
 
 # array buses to the pair
 vwire metal2 50.0 $inv_y $inv_bus_y 0.6
-set noninv_drop 72.0
+set noninv_drop 80.0
 via via1 [expr {$noninv_drop-0.7}] $noninv_bus_y
 hwire metal2 $noninv_bus_y [expr {$noninv_drop-0.9}] [expr {$noninv_drop+0.2}] 0.4
 via via2 $noninv_drop $noninv_bus_y
