@@ -657,10 +657,13 @@ via via3 $out_x 98.0
 via via3 -30.0 98.0
 vwire metal3 -30.0 $fb_net 98.0 0.4
 via via2 -30.0 $fb_net
+# reset_gate reaches both switches from the west, clear of inv, noninv and the pseudo-resistor nodes
+set reset_west -70.0
+set reset_north [expr {$fb_y+5.7}]
 via via1 -13.0 [expr {$fb_y-0.6}]
-vwire metal2 -13.0 [expr {$fb_y-0.6}] [expr {$fb_y-1.5}] 0.32
-hwire metal2 [expr {$fb_y-1.5}] -13.0 -3.5 0.4
-via via2 -3.5 [expr {$fb_y-1.5}]
+hwire metal2 [expr {$fb_y-0.6}] -13.0 -9.0 0.4
+vwire metal2 -9.0 [expr {$fb_y-0.6}] $reset_north 0.4
+hwire metal2 $reset_north $reset_west -9.0 0.4
 via via1 -51.0 [expr {$fb_y-0.525}]
 via via1 -23.0 [expr {$fb_y-0.525}]
 vwire metal2 -51.0 [expr {$fb_y-2.5}] [expr {$fb_y-0.525}] 0.32
@@ -689,11 +692,18 @@ vwire metal2 -15.5 $ref_y [expr {$ref_y+2.0}] 0.32
 via via2 -15.5 [expr {$ref_y+2.0}]
 vwire metal3 -15.5 [expr {$ref_y+2.0}] $vcm_y 0.4
 via via3 -15.5 $vcm_y
+set reset_middle [expr {$ref_y+4.5}]
 via via1 -13.0 [expr {$ref_y+0.75}]
-vwire metal2 -13.0 [expr {$ref_y+0.75}] [expr {$ref_y+1.5}] 0.32
-hwire metal2 [expr {$ref_y+1.5}] -13.0 -3.5 0.4
-via via2 -3.5 [expr {$ref_y+1.5}]
-vwire metal3 -3.5 $reset_y [expr {$fb_y-1.5}] 0.4
+vwire metal2 -13.0 [expr {$ref_y+0.75}] [expr {$ref_y+3.0}] 0.32
+hwire metal2 [expr {$ref_y+3.0}] -13.0 -10.8 0.4
+stack -12.2 $reset_middle 2 4
+vwire metal2 -12.2 [expr {$ref_y+3.0}] $reset_middle 0.4
+hwire metal2 [expr {$ref_y+3.0}] -12.2 -10.8 0.4
+hwire metal4 $reset_middle $reset_west -11.5 0.4
+vwire metal2 $reset_west [net_y reset_gate] $reset_north 0.4
+via via2 $reset_west [net_y reset_gate]
+lappend reach(reset_gate) $reset_west
+stack $reset_west $reset_middle 2 4
 via via1 -51.0 [expr {$ref_y+0.525}]
 via via1 -36.0 [expr {$ref_y+0.525}]
 vwire metal2 -51.0 [expr {$ref_y+0.525}] [expr {$ref_y+2.5}] 0.32
