@@ -1,5 +1,4 @@
-# lna core: amplifier, capacitor array and network, placed and wired by coordinates
-# run headless from build/gds: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/lna.tcl
+# run headless in build/gds: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna.tcl
 
 load lna -silent
 tech unlock *
@@ -69,8 +68,8 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# ---------------------------------------------------------------- amplifier
-# input pair: 24 units of two 25/1 fingers in ABBA order, a dummy unit at each end
+# amplifier
+# input pair, 24 units of two 25/1 fingers in ABBA order and a dummy unit at each end
 set pair_x0 20.0
 set pair_y 65.0
 set pair_pitch 3.3
@@ -159,8 +158,8 @@ foreach x [list [expr {$pair_left+0.45}] [expr {$pair_right-0.45}]] {
     via via1 $x $tail_y2
 }
 
-# mirror load: units of two 4/20 gates in series, turned upright, in order dummy A B B A dummy
-# each unit holds one half of a branch: top stripe drain, middle stripe the series node, bottom stripe vss
+# mirror load, upright units of two 4/20 gates in series in the order dummy A B B A dummy
+# each unit is half a branch, with the drain on its top stripe, the series node in the middle and vss at the bottom
 set mirror_unit [device nfet_01v8 w 4 l 20 nf 2 guard 0]
 set mirror_x0 46.0
 set mirror_pitch 5.6
@@ -260,7 +259,7 @@ via via2 $out_x [expr {$drive_y-2}]
 set out_y 76.0
 vwire metal3 $out_x [expr {$drive_y-2}] $out_y 0.6
 
-# current sources: bias diode, tail and second-stage source, all 10.5/4 fingers
+# current sources, all of 10.5/4 fingers
 set psrc_y 65.0
 set psrc_s [expr {$psrc_y-4}]
 set psrc_d [expr {$psrc_y+3}]
@@ -308,7 +307,7 @@ hwire metal3 $out_y $out_x 176.0 0.6
 vwire metal3 176.0 $psrc_d $out_y 0.6
 via via2 176.0 $psrc_d
 
-# ---------------------------------------------------------------- compensation
+# compensation
 # zero resistor from n1 to cz
 set res [device res_high_po_0p35 l 30]
 place zero $res 107.5 25.0
@@ -389,10 +388,10 @@ vwire metal2 243.2 $reset_y 75.0 0.4
 via via2 243.2 $reset_y
 hwire metal3 $reset_y -40.0 243.2 0.6
 
-# ---------------------------------------------------------------- capacitor array
+# capacitor array
 # 40 + 40 input units, feedback and reference units at the centre, dummy ring on vss
-# columns of inv units (A) and noninv units (B) in ABBA order; bottom plates on metal2 under each column,
-# top plates on metal5 over it
+# columns of inv units (A) and noninv units (B) in ABBA order, with bottom plates on metal2 under each column
+# and top plates on metal5 over it
 set ax0 15.0
 set ay0 130.0
 set apx 20.5
@@ -522,9 +521,9 @@ via via2 $noninv_drop $noninv_bus_y
 vwire metal3 $noninv_drop $noninv_y $noninv_bus_y 0.4
 via via2 $noninv_drop $noninv_y
 
-# ---------------------------------------------------------------- network
-# bias replica, release and input short in one row with a channel of metal3 nets above it;
-# every terminal rises on metal2 to its net
+# network
+# bias replica, release and input short in one row with a channel of metal3 nets above it,
+# which every terminal reaches on metal2
 set row_y 15.0
 set channel {vss 24 vdd 25 ib 26 ps_1 27 ps_2 28 replica_drain 29 pseudo_gate 30 follower_sink 31
     starve 32 reset_gate 33 cal_reset_b 34 inp 35 inn 36 cal_short 37 cal_short_b 38 vcm 39}
@@ -544,7 +543,7 @@ proc rise_side {net x y dx} {
     rise $net [expr {$x+$dx}] $y
 }
 
-# one row device: nets of source, gate, drain; multi-finger sources and drains are strapped inside
+# one row device with the nets of its source, gate and drain, fingers strapped inside
 proc row_device {name type w l nf x nets} {
     global row_y
     set cell [device ${type}fet_01v8 w $w l $l nf $nf guard 1]
@@ -612,7 +611,7 @@ row_device sink_b n 0.5 20 1 -30 {vss ps_1 follower_sink}
 
 # pseudo-resistors in isolated p-wells, each well tied to the far end of its network (out, vcm)
 proc isolated_well {x1 y1 x2 y2} {
-    # hole x1..x2, y1..y2; deep n-well 1.03 um beyond it, n-well ring on vdd over the edge
+    # deep n-well 1.03 um beyond the hole and an n-well ring on vdd over its edge
     set d1 [expr {$x1-1.03}]; set e1 [expr {$y1-1.03}]; set d2 [expr {$x2+1.03}]; set e2 [expr {$y2+1.03}]
     rect dnwell $d1 $e1 $d2 $e2
     set o1 [expr {$d1-0.4}]; set p1 [expr {$e1-0.4}]; set o2 [expr {$d2+0.4}]; set p2 [expr {$e2+0.4}]
@@ -813,7 +812,7 @@ hwire metal4 96.0 -5.0 183.7 0.4
 via via3 -5.0 96.0
 vwire metal3 -5.0 [net_y ib] 96.0 0.4
 
-# ---------------------------------------------------------------- ports
+# ports
 pin vdd metal4 -194.5 [expr {$vdd_y-1}] -190.5 [expr {$vdd_y+1}]
 pin vss metal4 -192.5 [expr {$vss_y-1}] -188.5 [expr {$vss_y+1}]
 pin inp metal5 [expr {$right_link-1.5}] [expr {$inp_bus_y-1.5}] [expr {$right_link+0.9}] [expr {$inp_bus_y+1.5}]
