@@ -6,10 +6,12 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/g
 
 SIGNOFF ?= signoff
 CONFIG := signoff/kelsense.toml
+# every configuration that CI signs off; the drawn LNA first, because its extraction feeds the channel
+CONFIGS := signoff/lna.toml signoff/kelsense.toml
 
-.PHONY: all setup gmid cosim main test check blocks crossings mismatch plots clean
+.PHONY: all setup gmid cosim layout main test check blocks crossings mismatch plots clean
 
-all: gmid cosim
+all: gmid cosim layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -28,20 +30,33 @@ build/cosim/cal_fsm.so: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	cd build/cosim && ngspice -b vlnggen -- --top-module cal_fsm_cosim ../../rtl/cal_fsm.sv ../../rtl/cal_fsm_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
+layout: build/gds/lna.gds
+
+# the kit's device generators draw the devices, so the run needs Magic and the sky130A kit
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/gds/lna.gds: layout/lna.tcl
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/lna.tcl > lna.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/lna.log; exit 1; }
+
 # the whole channel at the typical corner: calibration, then the 1 kHz tone
-main: setup gmid cosim
+main: setup gmid cosim layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt_1v80_27c
 
-test: gmid cosim
+test: gmid cosim layout
 	$(PYTHON) -m pytest -q tests
 
 # everything that CI runs: the build, the unit tests and the whole sign-off
-check: setup gmid cosim
+check: setup gmid cosim layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
-	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  $(SIGNOFF) run $$config | tee build/signoff_$$name.log; status=$${PIPESTATUS[0]}; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # block benches outside CI at the three corners; the record is committed
 CORNERS := tt_1v80_27c ss_1v70_0c ff_1v90_70c
