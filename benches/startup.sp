@@ -32,12 +32,23 @@ set wr_vecnames
 foreach ramp_time 1u 100u
   alterparam ramp = $ramp_time
   reset
+  save v(vdd) i(vprobe) @m.xbias.xkick.msky130_fd_pr__nfet_01v8[id] @m.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
   tran 20n 150u 0 100n
   let i_lna = i(vprobe)
   wrdata startup_{$ramp_time}.txt v(vdd) i_lna
   meas tran ib_end find i(vprobe) at=149u
   let ib_end_ua = ib_end*1e6
   echo "ib_lna_ua = $&ib_end_ua"
+
+  * start-up switch against the beta multiplier's diode branch, once the reference runs
+  meas tran kick_end find @m.xbias.xkick.msky130_fd_pr__nfet_01v8[id] at=149u
+  meas tran branch_end find @m.xbias.xdiode.msky130_fd_pr__pfet_01v8[id] at=149u
+  let startup_current_ua = abs(kick_end)*1e6
+  let bias_branch_ua = branch_end*1e6
+  let startup_share = abs(kick_end)/branch_end
+  echo "startup_current_ua = $&startup_current_ua"
+  echo "bias_branch_ua = $&bias_branch_ua"
+  echo "startup_share = $&startup_share"
 end
 .endc
 .end
