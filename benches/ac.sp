@@ -10,6 +10,14 @@ kelsense ac: differential gain of the whole channel in run, trim at mid-code
 .control
 set num_threads=1
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 ac dec 20 0.01 10k
 let gain = db(v(vout))
 set wr_singlescale

@@ -8,6 +8,10 @@ kelsense calibration: power-up, reset release, search and release under the dist
 * a netlist option, because reset in the control section restores the default gmin of 1e-12
 .option gmin=1e-15
 
+* the comparator's output latch in the settled operating point, held as in fixture_static.sp
+.nodeset v(xdut.cmp_raw)=0
+.option gminfactor=1e4
+
 .control
 set num_threads=1
 
@@ -85,6 +89,14 @@ op
 let offset_settled_mv = (v(vout) - v(vmid))*1e3
 let offset_tran_mv = $offset_tran
 echo "offset_settled_mv = $&offset_settled_mv"
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 
 * measure.py reports the worse of the two as offset_mv
 set wr_singlescale

@@ -10,6 +10,14 @@ kelsense cmrr: common-mode against differential gain at 50 Hz
 .control
 set num_threads=1
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 ac lin 3 40 60
 let signal = mag(v(vout))
 meas ac signal_50 find signal at=50
@@ -19,6 +27,14 @@ alterparam ac_diff=0
 alterparam ac_cm=1
 reset
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 ac lin 3 40 60
 let common = mag(v(vout))
 meas ac common_50 find common at=50

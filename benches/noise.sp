@@ -10,6 +10,14 @@ kelsense noise: input-referred noise of the whole channel in run, and the noise 
 .control
 set num_threads=1
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 noise v(vout) velectrode_diff dec 20 10 5k 1000
 let vn_uvrms = inoise_total*1e6
 set wr_singlescale
@@ -28,6 +36,14 @@ alterparam state_reset=1
 alterparam state_search=1
 reset
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 noise v(xdut.xlna.inv, xdut.xlna.noninv) velectrode_diff dec 20 1 100meg
 let reset_noise_uvrms = onoise_total*1e6
 

@@ -10,6 +10,14 @@ kelsense psrr: supply to output against the signal gain, referred to the input
 .control
 set num_threads=1
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 ac dec 20 100 200k
 let signal = mag(v(vout))
 meas ac signal_1k find signal at=1k
@@ -21,6 +29,14 @@ alterparam ac_diff=0
 alterparam ac_supply=1
 reset
 op
+let idd_op_ua = -i(vsupply)*1e6
+let latch_out_v = v(xdut.cmp_raw)
+let latch_outb_v = v(xdut.xcmp.outb)
+let latch_split_v = abs(latch_outb_v - latch_out_v)
+echo "idd_op_ua = $&idd_op_ua"
+echo "latch_out_v = $&latch_out_v"
+echo "latch_outb_v = $&latch_outb_v"
+echo "latch_split_v = $&latch_split_v"
 ac dec 20 100 200k
 let supply_gain = mag(v(vout))
 let vcm_gain = mag(v(xdut.vcm))
