@@ -10,7 +10,7 @@ kelsense calibration: power-up, reset release, search and release under the dist
 
 * the comparator's output latch in the settled operating point, held as in fixture_static.sp
 .nodeset v(xdut.cmp_raw)=0
-.option gminfactor=1e4
+.option gminfactor=1e3
 
 .control
 set num_threads=1

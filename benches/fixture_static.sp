@@ -31,8 +31,8 @@ xdut vdd 0 inp inn vout vmid cal_short cal_reset cal_search vcm_precharge
 + trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out kelsense
 
 * comparator output latch
-* with the clock low the set-reset latch only holds, and it must be solved in a state it can hold.
-* The channel's operating point always falls back to gmin stepping, whose first step of 1e-3 S on
-* every node leaves the latch monostable and loses the nodeset, so the first step is lowered to 1e-6 S.
+* with the clock low the set-reset latch only holds, so it is given the state of a low decision.
+* the channel's operating point always falls back to gmin stepping, whose first step of 1e-3 S on every
+* node leaves the latch monostable and drops the nodeset, so the first step is lowered to 1e-5 S
 .nodeset v(xdut.cmp_raw)=0
-.option gminfactor=1e4
+.option gminfactor=1e3

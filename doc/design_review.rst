@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kelsense was reviewed before design by reviewers who had no part in it, and again by a second reading of the plan and the specification. The table keeps each failing case, its severity, the fix (or the reason for none) and the run that covers it. DR1 to DR11 are the first review's findings, R1 to R4 the second reading's, and D1 to D5 were found in simulation while the first cut was built. A run named "calibration", "noise" and so on is that bench of ``signoff run signoff/kelsense.toml``, on schematic netlists. "make blocks" is the block-level record in ``doc/records/blocks.txt``.
+The plan of kelsense was reviewed before design by reviewers who had no part in it, and again by a second reading of the plan and the specification. The table keeps each failing case, its severity, the fix (or the reason for none) and the run that covers it. DR1 to DR11 are the first review's findings, R1 to R4 the second reading's, D1 to D5 were found in simulation while the first cut was built, and FC1 and FC2 when the benches were run at each corner with both ends of the supply. A run named "calibration", "noise" and so on is that bench of ``signoff run signoff/kelsense.toml``, on schematic netlists. "make blocks" is the block-level record in ``doc/records/blocks.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,13 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - broke offset at tt and ss
      - cal_fsm holds cal_short and cal_reset high through the chip's reset.
      - calibration
+   * - FC1
+     - At 1.9 V the start-up pull-up was stronger than the sense device, so the start-up switch stayed on (20 nA, 2.3 % of the diode branch, at ss_1v70_0c) and coupled the supply into the reference. psrr_1k fell to 64.1 dB and vcm rose to -46.7 dB against the supply.
+     - broke psrr_1k at ss_1v70_0c with 1.9 V
+     - A sense device of eight reference units (720 nA) against the pull-up's 208 nA at most. The switch carries at most 1.2e-14 of the diode branch, and psrr_1k is 79.1 dB or more at both ends of the supply.
+     - startup (startup_share, row startup_off) and psrr (row psrr_1k_supply), each at 1.7 and 1.9 V at the three corners
+   * - FC2
+     - The static operating points held the comparator's set-reset latch at its metastable point, because gmin stepping starts where the latch is monostable and drops a .nodeset. The crowbar current raised the supply current of the operating point to 62.3 uA at tt_1v80_27c.
+     - false operating points for ac, noise, psrr and cmrr
+     - A .nodeset on cmp_raw with gminfactor 1e3, so gmin stepping starts at 1e-5 S, where the latch keeps the nodeset. The operating point draws 23.1 uA at tt_1v80_27c, as the calibration transient does.
+     - ac, noise, psrr and cmrr (rows latch_ac, latch_noise, latch_psrr, latch_cmrr); calibration prints the settled latch outputs and idd_op_ua

@@ -16,18 +16,15 @@ xwide vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=
 xrref degen vss vss sky130_fd_pr__res_high_po_0p35 l=76
 
 * start-up
-* weak pull-up, about 75 nA at tt and at most 105 nA at any corner and supply
+* weak pull-up, 155 nA at tt and up to 210 nA at 1.9 V
+* a longer chain charges its own gate capacitance too slowly and starts the reference after the supply
 xpull1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpull2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpull3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpull4 pull4 vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpull5 pull5 vss pull4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpull6 pull6 vss pull5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpull7 pull7 vss pull6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpull8 kick vss pull7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* sinks 360 nA once the reference runs, over three times the strongest pull-up, so the kick gate
+xpull4 kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* sinks 720 nA once the reference runs, over three times the strongest pull-up, so the kick gate
 * sits within 15 mV of vss and the switch is fully off
-xsense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xsense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 * start-up switch, off in operation
 xkick vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

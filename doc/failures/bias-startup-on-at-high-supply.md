@@ -6,8 +6,10 @@ At ss_1v70_0c with the supply at 1.9 V (`signoff sim signoff/kelsense.toml psrr 
 
 ## Cause
 
-The pull-up was four pfet_01v8 of 0.5/20 um in series, with 122 nA at 1.7 V and up to 208 nA at 1.9 V over the corners. The sense device that holds the kick gate low was two units of the reference mirror, which saturate near 180 nA, so at 1.9 V the pull-up won and the kick gate rose until the switch conducted.
+The pull-up (four pfet_01v8 of 0.5/20 um in series) carries 122 nA at 1.7 V and up to 208 nA at 1.9 V over the corners. The sense device that holds the kick gate low was two units of the reference mirror, which saturate near 180 nA, so at 1.9 V the pull-up won and the kick gate rose until the switch conducted.
 
 ## Fix
 
-The pull-up is eight devices of 0.5/20 um (55 to 103 nA over the corners and both supply ends) and the sense device is four units (360 nA). The kick gate now stays within 12 mV of vss, and the switch carries at most 1.2e-14 of the diode branch (startup bench, three corners, 1.7 and 1.9 V, schematic). The longer pull-up delays the start by 1.5 us at most, and the reference is up within 4.5 us of the supply reaching 90 % for both ramps. The rows startup_off and psrr_1k_supply hold the switch current and psrr_1k at 1.7 and 1.9 V at every corner. psrr_1k_db is now 79.2 to 86.7 dB there.
+The sense device is eight units (720 nA), and the pull-up is unchanged. The kick gate stays within 12 mV of vss, and the switch carries at most 1.2e-14 of the diode branch (startup bench, three corners, 1.7 and 1.9 V, schematic). The reference starts within 2.3 us of the supply reaching 90 % for both ramps. psrr_1k_db is 79.1 to 85.9 dB at the three corners and both supply ends (psrr bench). The rows startup_off and psrr_1k_supply hold both figures at 1.7 and 1.9 V at every corner.
+
+A first fix halved the pull-up with eight devices in series and four sense units. The longer chain charges its own gate capacitance slowly, and in the calibration bench at ff_1v90_70c (`signoff sim signoff/kelsense.toml calibration --corner ff_1v90_70c --samples 0`) the reference started about 4 us after the supply had settled. In that run the channel came up with vcm at 0.125 V at reset release and the search ended at code 31 with -911 mV at vout. The same deck run by hand came up normally, so the power-up is marginal when the reference starts late. The four-device pull-up starts the reference during the supply ramp.
