@@ -5,3 +5,7 @@ The stability testbench holds reset_gate at fixed levels from vdd down to 0 V an
 The compensation switch was suspected first, because its body is at vss and it sees a higher threshold than the feedback switch. Two trials on a copy of the design ruled it out as the main cause. With the compensation switch driven by its own gate, held fully on until the feedback switch has stopped conducting, the worst level still gave 19 degrees at tt_1v80_27c. With its body at out instead, the worst level was 35 degrees.
 
 The dip comes from the feedback switch itself. While it is partly on, its resistance and Cin + Cp form a pole, and Cf across the switch gives a zero that lies higher by (Cin + Cf + Cp)/Cf, about 45. Somewhere in the fall the loop crosses over between that pole and zero, where the feedback factor lags by up to about 73 degrees. A single-pole amplifier then has about 17 degrees of margin, whatever its bandwidth. A fix has to narrow that pole-zero spacing while the switch opens, or add phase lead to the amplifier near 0.15 of its reset bandwidth. Neither is designed yet.
+
+A third way was worked out by hand and not simulated. A fixed resistor Rs in series with the feedback switch would hold the pole and zero below the loop's crossover at every level of the fall, so the margin would stay near the run loop's. The zero 1/(Rs Cf) must then lie a factor of 3 below the reset crossover with the feedback factor of 1/44, about 8.7 kHz at tt_1v80_27c, which needs Rs of at least 110 Mohm. The reset would then settle with Rs (Cin + Cf + Cp), about 2.4 ms, against the 16 cycles that calibration gives it, so this way is closed as well.
+
+The release itself is simulated in every calibration run, where reset_gate falls in about 2.5 us and the offset row is met at every corner, so the low margin while the switch is partly on shows as a short, decaying ring and not as an oscillation. The row stability_release stays listed as missed.
