@@ -8,4 +8,4 @@ The dip comes from the feedback switch itself. While it is partly on, its resist
 
 A third way was worked out by hand and not simulated. A fixed resistor Rs in series with the feedback switch would hold the pole and zero below the loop's crossover at every level of the fall, so the margin would stay near the run loop's. The zero 1/(Rs Cf) must then lie a factor of 3 below the reset crossover with the feedback factor of 1/44, about 8.7 kHz at tt_1v80_27c, which needs Rs of at least 110 Mohm. The reset would then settle with Rs (Cin + Cf + Cp), about 2.4 ms, against the 16 cycles that calibration gives it, so this way is closed as well.
 
-The release itself is simulated in every calibration run, where reset_gate falls in about 2.5 us and the offset row is met at every corner, so the low margin while the switch is partly on shows as a short, decaying ring and not as an oscillation. The row stability_release stays listed as missed.
+The release itself is simulated in every calibration run, and the offset row is met at every corner. In that run at ss_1v70_0c (seed 0, schematic) reset_gate falls from 1.35 to 1.05 V, the band below 45 degrees, within about 0.15 us, and the LNA output shows only the supply spikes of the clock edges and no ringing. The row stability_release stays listed as missed.
