@@ -87,15 +87,44 @@ xc_fb out inv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xc_ref vcm noninv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pseudo-resistors, about 1.5e12 ohm each
-* Each side sits in its own isolated p-well tied to the far end of its network (out for the feedback side,
-* vcm for the reference side). Every junction on inv and noninv then lies across its own pseudo-resistor,
-* so the OTA offset reaches out with a DC gain of exactly 1 however much the junctions leak.
-* A junction to vss there leaks more than the pseudo-resistors conduct.
+* The feedback side returns to settled, a low-passed copy of out, so that neither its channel nor any
+* junction on inv sees the output swing. Its well is tied to settled, which keeps every junction on inv
+* across the feedback path, and the amplifier offset reaches out with a DC gain of 1.
 * gm/ID 25 at 0 V across, no bias current
-xn_ps_fb_a out pseudo_gate ps_fb out sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_ps_fb_b ps_fb pseudo_gate inv out sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_ps_fb_a settled pseudo_gate ps_fb settled sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_ps_fb_b ps_fb pseudo_gate inv settled sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ps_ref_a vcm pseudo_gate ps_ref vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ps_ref_b ps_ref pseudo_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output low-pass, about 25 ms
+* Two equal halves meet at their sources (middle) in a p-well tied to middle, with the gates held a fixed
+* replica voltage above middle. The pair then conducts K tanh(V/2UT) with V from out to settled, an odd
+* function, so the output swing leaves no DC across it. Each half is four devices in series for matching.
+* weak inversion, K near 11 pA, a quarter of the gate replica's current
+xn_lp_out_1 out lp_gate lp_out_1 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_out_2 lp_out_1 lp_gate lp_out_2 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_out_3 lp_out_2 lp_gate lp_out_3 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_out_4 lp_out_3 lp_gate middle middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_settled_1 settled lp_gate lp_settled_1 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_settled_2 lp_settled_1 lp_gate lp_settled_2 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_settled_3 lp_settled_2 lp_gate lp_settled_3 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_lp_settled_4 lp_settled_3 lp_gate middle middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xc_settled settled vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* floating gate bias of the low-pass pair
+* A pfet follower and a matched pfet diode copy middle to middle_copy without drawing current from it,
+* and a replica of one pair device, diode-connected on middle_copy in its own p-well, sets lp_gate.
+* gm/ID 25, 174 pA
+xp_lp_feed lp_feed ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+* gm/ID 25, 87 pA each
+xp_lp_follower vss middle lp_feed lp_feed sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_lp_copy middle_copy middle_copy lp_feed lp_feed sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID 24, 130 pA: takes the copy diode's current and the replica's
+xn_lp_sink middle_copy ps_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gm/ID 27, 43 pA
+xp_lp_gate lp_gate ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* gm/ID 26, 43 pA: replica
+xn_lp_replica lp_gate lp_gate middle_copy middle_copy sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pseudo-resistor gate bias
 * The replica carries 21 pA with its source at vcm, and the pseudo-resistors share its gate, so their
@@ -128,9 +157,12 @@ xn_short inp cal_short inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 a
 xp_short inp cal_short_b inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * feedback reset, switches with no bias current, minimum size for the least charge and junction on inv
+* The feedback side is reset through settled, one switch in the low-pass pair's well and one in the
+* well at settled, so that in run no diffusion of either sees the swing against its own well.
 * The reference switch is wider because the feedback switch sends more of its channel charge into inv
 * than into the OTA output, and the wider switch balances it over the three corners.
-xn_reset_fb out reset_gate inv out sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_reset_out out reset_gate settled middle sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_reset_fb settled reset_gate inv settled sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * slow release of the reset switches
