@@ -126,7 +126,7 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
 Full-scale signals and the reset release
 ----------------------------------------
 
-FC4 to FC6 were found by simulating the channel under a full-scale tone and the reset loop at every level of its release. The runs are ``signoff sim signoff/kelsense.toml BENCH`` on schematic netlists, at the corner named. None is fixed yet.
+FC4 to FC6 were found by simulating the channel under a full-scale tone and the reset loop at every level of its release. The runs are ``signoff sim signoff/kelsense.toml BENCH`` on schematic netlists, at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,12 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC4
      - A 4 mV tone at 200 Hz moves the mean of vout by -236 mV at ff_1v90_70c, +147 mV at tt_1v80_27c and +243 mV at ss_1v70_0c. The diffusions on the inverting input are forward-biased by the output swing inside the output's well, and the pseudo-resistors conduct unequally on the two half-cycles.
      - breaks the output level after calibration
-     - Not fixed. Wells tied to the middle node of the feedback network with a bootstrapped gate cut the shift to +42 mV with an ideal bootstrap and +165 to +206 mV with a resistor-fed one (see the failure note on the LNA output level under a full-scale tone).
+     - Met on the schematic without mismatch, +7.0, +6.3 and +12.4 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. Three mismatch samples at ff_1v90_70c reach 19.1 mV. The change lowers the margin while the reset switches open (FC6) and leaves the stability figure unmeasured at ff_1v90_70c (see the failure note on the LNA output level under a full-scale tone).
      - fullscale (fullscale_shift_mv, own row fullscale_shift)
    * - FC5
      - Drawn, the output's isolated p-well is the base of a vertical NPN with the n+ diffusions on the inverting input as emitters and the deep n-well at vdd as collector. Capacitance-only extraction leaves it out.
      - adds to FC4 in silicon
-     - Not fixed, since it follows the choice for FC4. With one npn_05v5 of 1 um by 1 um on each n+ diffusion on inv and on the feedback middle node, at ff_1v90_70c under the full-scale tone, each pair carries a mean collector current of 1.9e-13 A into its node (1.1e-14 A at rest) with peaks of 1.5e-10 A. The junction clamp of FC4 hides it in the present design. Against about 3e12 ohm of feedback resistance that current alone would move the LNA output by hundreds of millivolts.
+     - Not simulated for the present network. The diffusions on inv now sit in the well at the low-passed copy of out, which moves by about 5 mV against inv under the tone. The diffusions of the low-pass pair at out are emitters into a driven node. Those at the copy are forward-biased by about 25 mV on the positive half-cycle, so their collector current reaches the copy, where about 1e-14 A would move the LNA output by about 0.2 mV. The earlier figures follow. With one npn_05v5 of 1 um by 1 um on each n+ diffusion on inv and on the feedback middle node, at ff_1v90_70c under the full-scale tone, each pair carries a mean collector current of 1.9e-13 A into its node (1.1e-14 A at rest) with peaks of 1.5e-10 A. The junction clamp of FC4 hides it in the present design. Against about 3e12 ohm of feedback resistance that current alone would move the LNA output by hundreds of millivolts.
      - fullscale, in a copy of the network with the four transistors added
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.

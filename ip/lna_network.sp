@@ -96,7 +96,7 @@ xn_ps_fb_b ps_fb pseudo_gate inv settled sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1
 xn_ps_ref_a vcm pseudo_gate ps_ref vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ps_ref_b ps_ref pseudo_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output low-pass, about 25 ms
+* output low-pass, about 12 ms
 * Two equal halves meet at their sources (middle) in a p-well tied to middle, with the gates held a fixed
 * replica voltage above middle. The pair then conducts K tanh(V/2UT) with V from out to settled, an odd
 * function, so the output swing leaves no DC across it. Each half is four devices in series for matching.
@@ -109,7 +109,8 @@ xn_lp_settled_1 settled lp_gate lp_settled_1 middle sky130_fd_pr__nfet_01v8 w=1.
 xn_lp_settled_2 lp_settled_1 lp_gate lp_settled_2 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn_lp_settled_3 lp_settled_2 lp_gate lp_settled_3 middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn_lp_settled_4 lp_settled_3 lp_gate middle middle sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xc_settled settled vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 2.5 pF, so that settled stays within about 9 mV of inv under a full-scale tone
+xc_settled settled vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * floating gate bias of the low-pass pair
 * A pfet follower and a matched pfet diode copy middle to middle_copy without drawing current from it,
@@ -156,12 +157,14 @@ xc_pseudo_gate pseudo_gate vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xn_short inp cal_short inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_short inp cal_short_b inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* feedback reset, switches with no bias current, minimum size for the least charge and junction on inv
+* feedback reset, switches with no bias current, minimum size on inv for the least charge and junction there
 * The feedback side is reset through settled, one switch in the low-pass pair's well and one in the
-* well at settled, so that in run no diffusion of either sees the swing against its own well.
+* well at settled, so that in run no diffusion of either sees the swing against its own well. The
+* switch at out is five times wider, which keeps its pole with the settled capacitor well above the
+* pole of the inv switch with Cin while reset_gate falls.
 * The reference switch is wider because the feedback switch sends more of its channel charge into inv
 * than into the OTA output, and the wider switch balances it over the three corners.
-xn_reset_out out reset_gate settled middle sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_reset_out out reset_gate settled middle sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xn_reset_fb settled reset_gate inv settled sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 

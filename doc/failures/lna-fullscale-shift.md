@@ -17,3 +17,29 @@ The following variants were simulated at ff_1v90_70c on a copy of the network an
 The first variant shows that the channel asymmetry alone exceeds the limit once the junctions no longer clamp. In the bootstrapped variants the feed resistor loads the middle node through the bootstrap capacitor, so that node swings at a quarter of out rather than half, and the pair loses its symmetry. With an ideal bootstrap the network alone, driven with 160 mV at 200 Hz and inv held, still passes a mean current of about 6e-15 A into inv against 1.8e-12 A as designed. At a feedback resistance near 3e12 ohm the limit of 20 mV at vout allows about 1.4e-15 A. The off-state leakage of the feedback reset switch, whose gate stays at vss while its channel follows out, is a further asymmetric term.
 
 No fix has been settled. A candidate must keep every junction on inv and on the network's inner nodes from seeing more than a few millivolts, because the parasitic vertical bipolar of such a junction is also a rectifier (see the design review, FC5). It must also keep a gate-to-channel voltage that does not follow out on its own half-cycles.
+
+## Low-passed return of the feedback pseudo-resistors
+
+The feedback pseudo-resistors now return to settled, a copy of out low-passed with a time constant of about 12 ms, instead of to out. Neither their channel nor any junction on inv sees the output swing, only the ripple left at settled and the swing of the virtual ground, which the reference side sees alike. At ff_1v90_70c under the tone, settled moves by 18 mV peak to peak and stays within 9 mV of inv. Their well is tied to settled, so the amplifier offset still reaches out with a DC gain of 1 (D2).
+
+The low-pass is an odd element into 2.5 pF. Two equal halves of four nfets in series meet at their sources (middle) in a p-well tied to middle, and their gates sit a replica gate-source voltage above middle. That voltage is made without drawing current from middle: a pfet follower on middle and a matched pfet diode give middle_copy, and a diode-connected replica of one pair device on middle_copy, fed with 43 pA, sets lp_gate. The pair then conducts K tanh(V/2UT) between out and settled, with K near 11 pA, and its mean current under a symmetric swing is zero whatever K is. Every diffusion of the pair and of the reset switch at out lies in the middle well in mirrored pairs (one at out, one at settled), so their junction currents cancel in the same way. The feedback reset runs from out to settled and from settled to inv through two switches, one in each of the two wells.
+
+| Row | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
+|---|---|---|---|
+| fullscale_shift, mV | +7.0 | +6.3 | +12.4 |
+| gain, dB | 45.96 to 46.04 | 45.92 to 46.06 | 46.00 to 46.36 |
+| hp_corner, Hz | 0.22 | 0.21 | 1.53 |
+| noise, uVrms | 3.77 | | 3.60 |
+| psrr_1k, dB | 83.6 | 84.4 | 81.0 |
+| stability, deg | 88.3 | 88.5 | not measured |
+| stability_reset, deg | 58.9 | 66.7 | not measured |
+| stability_release, deg | 8.2 | 0.1 | not measured |
+| offset (calibration, no mismatch), mV | 4.0 | 3.3 | |
+
+The figures are schematic runs of `signoff sim signoff/kelsense.toml BENCH` on the network as committed. At tt_1v80_27c and ss_1v70_0c the shift is still growing at 0.4 s, because the feedback time constant is near 0.7 s there, and at ff_1v90_70c it has settled.
+
+Most of the remaining shift comes from the gate bias of the low-pass pair. The follower and the copy diode see different drain voltages, and the gate source carries a current that depends on its drain voltage, so lp_gate minus middle is about 1 mV larger while middle is low than while it is high. The two halves then conduct unequally, and at ff_1v90_70c the mean of out settles 3.2 mV above the mean of settled. The settled node itself moves by -0.7 mV. A matched pair is assumed throughout. Under a large swing the pair is saturated, so a mismatch of K between the halves shifts the DC by about (pi/4) a dK/K, where a is the amplitude at out (160 mV), which is about 1.3 mV at the LNA output for each percent. Three mismatch samples at ff_1v90_70c (`--samples 3`) gave 12.2 to 19.1 mV, a sigma of 3.5 mV, so the row has no margin for mismatch yet. Larger pair devices and a gate bias whose error does not depend on the level of middle are the next steps.
+
+Putting the pair and its bias into the network changed three other results. The capacitor at settled loads the amplifier through the reset switches, so the reset margin falls from 79 to 59 degrees at tt_1v80_27c, and the margin while reset_gate falls (FC6) drops from 18 to 8 degrees at tt_1v80_27c and from 8 to 0.1 degrees at ss_1v70_0c. At ff_1v90_70c the stability testbench gives no figure, because the loop of the vcm buffer in run shows -117 degrees at 10 Hz against -87 degrees with the earlier network, and the measurement refuses any loop beyond 90 degrees at its lowest frequency. The buffer's margin at its crossover is 88.8 degrees in both cases. The extra lag at 10 Hz comes from the second-order high-pass of the LNA, seen by the buffer through stage 2's resistors.
+
+The leakage of the middle and settled wells to the deep n-well is not in these runs. In a small test deck the kit's parasitic p-well to deep n-well diode left about 60 pA unaccounted for at middle in the operating point, so the diode was left out and that leakage is still to be sized. The vertical NPN of each diffusion (FC5) is not simulated either.
