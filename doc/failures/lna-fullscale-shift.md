@@ -38,7 +38,7 @@ The low-pass is an odd element into 2.5 pF. Two equal halves of four nfets in se
 
 The figures are schematic runs of `signoff sim signoff/kelsense.toml BENCH` on the network as committed. At tt_1v80_27c and ss_1v70_0c the shift is still growing at 0.4 s, because the feedback time constant is near 0.7 s there, and at ff_1v90_70c it has settled.
 
-Most of the remaining shift comes from the gate bias of the low-pass pair. The follower and the copy diode see different drain voltages, and the gate source carries a current that depends on its drain voltage, so lp_gate minus middle is about 1 mV larger while middle is low than while it is high. The two halves then conduct unequally, and at ff_1v90_70c the mean of out settles 3.2 mV above the mean of settled. The settled node itself moves by -0.7 mV. A matched pair is assumed throughout. Under a large swing the pair is saturated, so a mismatch of K between the halves shifts the DC by about (pi/4) a dK/K, where a is the amplitude at out (160 mV), which is about 1.3 mV at the LNA output for each percent. Three mismatch samples at ff_1v90_70c (`--samples 3`) gave 12.2 to 19.1 mV, a sigma of 3.5 mV, so the row has no margin for mismatch yet. Larger pair devices and a gate bias whose error does not depend on the level of middle are the next steps.
+Most of the remaining shift comes from the gate bias of the low-pass pair. The follower and the copy diode see different drain voltages, and the gate source carries a current that depends on its drain voltage, so lp_gate minus middle is about 1 mV larger while middle is low than while it is high. The two halves then conduct unequally, and at ff_1v90_70c the mean of out settles 3.5 mV above the mean of settled. The settled node itself moves by -0.6 mV. A matched pair is assumed throughout. Under a large swing the pair is saturated, so a mismatch of K between the halves shifts the DC by about (pi/4) a dK/K, where a is the amplitude at out (160 mV), which is about 1.3 mV at the LNA output for each percent. Three mismatch samples at ff_1v90_70c (`--samples 3`) gave 12.2 to 19.1 mV, a sigma of 3.5 mV, so the row has no margin for mismatch yet. Larger pair devices and a gate bias whose error does not depend on the level of middle are the next steps.
 
 Putting the pair and its bias into the network changed three other results. The capacitor at settled loads the amplifier through the reset switches, so the reset margin falls from 79 to 59 degrees at tt_1v80_27c, and the margin while reset_gate falls (FC6) drops from 18 to 8 degrees at tt_1v80_27c and from 8 to 0.1 degrees at ss_1v70_0c. At ff_1v90_70c the stability testbench gives no figure, because the loop of the vcm buffer in run shows -117 degrees at 10 Hz against -87 degrees with the earlier network, and the measurement refuses any loop beyond 90 degrees at its lowest frequency. The buffer's margin at its crossover is 88.8 degrees in both cases. The extra lag at 10 Hz comes from the second-order high-pass of the LNA, seen by the buffer through stage 2's resistors.
 
