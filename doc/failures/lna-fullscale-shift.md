@@ -30,7 +30,7 @@ The low-pass is an odd element into 2.5 pF. Two equal halves of four nfets in se
 | gain, dB | 45.96 to 46.04 | 45.92 to 46.06 | 46.00 to 46.36 |
 | hp_corner, Hz | 0.22 | 0.21 | 1.53 |
 | noise, uVrms | 3.77 | | 3.60 |
-| psrr_1k, dB | 83.6 | 84.4 | 81.0 |
+| psrr_1k, dB | 83.4 | 84.4 | 80.8 |
 | stability, deg | 88.3 | 88.5 | not measured |
 | stability_reset, deg | 58.9 | 66.7 | not measured |
 | stability_release, deg | 8.2 | 0.1 | not measured |
