@@ -96,7 +96,10 @@ def phase_margin(frequency, loop):
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     log_frequency = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
     crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-    return 180 + crossing_phase, 10 ** log_frequency
+    # the lag at the crossing, counted in (-360, 0]: a loop whose phase turns a whole circle below its
+    # crossing (local loops at a few hertz) must not read 360 degrees of extra margin
+    lag = crossing_phase - 360 * math.ceil(crossing_phase / 360)
+    return 180 + lag, 10 ** log_frequency
 
 
 def start_time(time, current, supply, threshold, fraction=0.9):

@@ -71,6 +71,23 @@ def test_phase_margin_of_a_two_pole_loop(second):
     assert crossover == pytest.approx(expected_crossover, rel=0.02)
 
 
+def test_phase_margin_ignores_a_whole_turn_below_the_crossing():
+    frequency = np.logspace(-2, 8, 2001)
+    # a local loop near 1 Hz turns the phase by a full circle of lead before the main loop crosses over
+    turn = np.exp(1j * 2 * np.pi * np.clip(np.log10(frequency) + 1, 0, 1))
+    loop = two_pole_loop(frequency, 1000, 100, 3e5) * turn
+    margin, _ = measure.phase_margin(frequency, loop)
+    assert margin == pytest.approx(expected_margin(1000, 100, 3e5)[0], abs=0.5)
+
+
+def test_phase_margin_of_an_unstable_loop_is_negative():
+    frequency = np.logspace(0, 8, 1601)
+    # a third pole at the second one's frequency pushes the lag past 180 degrees at the crossing
+    loop = two_pole_loop(frequency, 1000, 100, 1e4) / (1 + 1j * frequency / 1e4)
+    margin, _ = measure.phase_margin(frequency, loop)
+    assert margin < -5
+
+
 def test_phase_margin_refuses_positive_feedback():
     frequency = np.logspace(0, 8, 801)
     with pytest.raises(MeasureError, match="negative feedback"):
