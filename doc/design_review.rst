@@ -162,3 +162,46 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
      - unstable release, own row stability_release
      - Not fixed. Opening the compensation switch after the feedback switch still leaves 19 degrees. The partly conducting feedback switch puts a pole and a zero 45 times apart into the loop (see the failure note on the phase margin while the reset switch opens).
      - stability (pm_release_deg, one value for each held level of reset_gate), own row stability_release
+
+Common-mode rejection at 50 Hz
+------------------------------
+
+The stretch row cmrr_50 was missed in the first cut (59.0 dB at ff_1v90_70c against 70 dB). The bench cmrr_sensitivity (``signoff sim benches/records.toml cmrr_sensitivity --corner C --samples 0 --schematic``) moves one group at a time by one sigma of the kit's mismatch between its matched halves and prints the CMRR that this mismatch alone would give, with the systematic part removed. Its figures on the schematic of the present network, in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt_1v80_27c
+     - ss_1v70_0c
+     - ff_1v90_70c
+   * - none (systematic)
+     - 71.9
+     - 68.7
+     - 59.4
+   * - input capacitors, 40 units a side
+     - 114.7
+     - 114.9
+     - 114.7
+   * - feedback against reference unit
+     - 99.8
+     - 99.8
+     - 99.8
+   * - input pair
+     - 70.9
+     - 118.6
+     - 113.6
+   * - mirror load
+     - 71.4
+     - 68.5
+     - 115.6
+   * - feedback against reference pseudo-resistors
+     - 106.1
+     - 110.2
+     - 67.7
+
+The capacitors do not limit the CMRR. At ff_1v90_70c the systematic term sets the worst figure: the common mode reaches the amplifier's inputs almost whole (0.973 of the input), and the amplifier converts it with a common-mode rejection near 60 dB, because the tail's output conductance is high at 70 C and the tail carries the common mode into the mirror. At tt_1v80_27c and ss_1v70_0c the mirror load's mismatch and the amplifier's own common-mode conversion dominate. The figures of the input pair and the mirror differ widely between corners, because the conversion depends on sub-microvolt differences of the operating point across the pseudo-resistors, so they are estimates of the order of each term and not of its exact value.
+
+On the extracted LNA the parasitic capacitance of inv against noninv adds to this. The first layout had 22 fF more on inv than on noninv, which alone gave 57 dB at tt_1v80_27c without mismatch. The second layout draws the two inputs as mirror images (see the table of its parasitics in the README).
+
+The remedy by sizing is a cascoded tail for the LNA amplifier, which raises its common-mode rejection by the cascode's gain. It has not been designed, because it must fit the pair's headroom at ss_1v70_0c (about 0.38 V for the tail). cmrr_50 stays a listed miss.
