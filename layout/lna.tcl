@@ -502,15 +502,13 @@ hwire metal4 [expr {$y-9.8}] [expr {$x-0.5}] [expr {$reference_vcm+0.2}] 0.5
 via via3 $reference_vcm [expr {$y-9.8}]
 vwire metal3 $reference_vcm $vcm_y [expr {$y-9.8}] 0.6
 via via3 $reference_vcm $vcm_y
-hwire metal4 $vcm_y -40.0 [expr {$reference_vcm+0.2}] 1.0
+hwire metal4 $vcm_y 9.5 [expr {$reference_vcm+0.2}] 1.0
 
-# dummy ring to vss down the left edge
-via via2 [expr {[cx 0]+8.0}] [cy 0]
-set vss_spine -2.0
-hwire metal2 [cy 0] $vss_spine [expr {[cx 0]+8.2}] 0.6
-via via1 $vss_spine [cy 0]
-vwire metal1 $vss_spine $vss_y [cy 0] 0.6
-stack $vss_spine $vss_y 1 4
+# dummy ring to vss on metal3 down the gap between the network and the input pair, which crosses inv and noninv alike
+set vss_spine 12.0
+vwire metal3 $vss_spine 5.0 [cy 0] 0.6
+via via3 $vss_spine 5.0
+vwire metal4 $vss_spine $vss_y 5.0 1.0
 
 # array buses to the pair
 vwire metal2 50.0 $inv_y $inv_bus_y 0.6
@@ -522,196 +520,205 @@ vwire metal3 $noninv_drop $noninv_y $noninv_bus_y 0.4
 via via2 $noninv_drop $noninv_y
 
 # network
-# bias replica, release and input short in one row with a channel of metal3 nets above it,
-# which every terminal reaches on metal2
-set row_y 15.0
-set channel {vss 24 vdd 25 ib 26 ps_1 27 ps_2 28 replica_drain 29 pseudo_gate 30 follower_sink 31
-    starve 32 reset_gate 33 cal_reset_b 34 inp 35 inn 36 cal_short 37 cal_short_b 38 vcm 39}
+# bias, release and input-short devices in one column on the west edge, with a channel of vertical metal3
+# nets east of it that every terminal reaches on metal2
+# the column is drawn in its own frame (u up the column, v across it), transposed into the cell
+proc trect {layer u1 v1 u2 v2} { rect $layer $v1 $u1 $v2 $u2 }
+proc tvia {type u v} { via $type $v $u }
+proc tline {layer v u1 u2 {w 0.4}} { vwire $layer $v $u1 $u2 $w }
+proc tcross {layer u v1 v2 {w 0.4}} { hwire $layer $u $v1 $v2 $w }
+
+set row_v -105.0
+set channel {}
+set k 0
+foreach net {vdd ib ps_1 ps_2 replica_drain follower_sink starve cal_reset_b cal_short cal_short_b
+        inp inn pseudo_gate vcm lp_feed lp_gate middle_copy vss reset_gate} {
+    dict set channel $net [expr {$row_v+9.0+$k}]
+    incr k
+}
 array set reach {}
-proc net_y {net} { global channel; dict get $channel $net }
-proc rise {net x y} {
+proc net_v {net} { global channel; dict get $channel $net }
+proc rise {net u v} {
     global reach
-    set t [net_y $net]
-    via via1 $x $y
-    vwire metal2 $x $y $t 0.32
-    via via2 $x $t
-    lappend reach($net) $x
+    set t [net_v $net]
+    tvia via1 $u $v
+    tcross metal2 $u $v $t 0.32
+    tvia via2 $u $t
+    lappend reach($net) $u
 }
 # rise from a met1 stripe end without a via on the stripe itself
-proc rise_side {net x y dx} {
-    hwire metal1 $y $x [expr {$x+$dx}] 0.32
-    rise $net [expr {$x+$dx}] $y
+proc rise_side {net u v du} {
+    tline metal1 $v $u [expr {$u+$du}] 0.32
+    rise $net [expr {$u+$du}] $v
+}
+# metal4 link west to a channel net from a point on metal2
+proc link {net x y} {
+    global reach
+    via via2 $x $y
+    hwire metal3 $y [expr {$x-0.9}] [expr {$x+0.2}] 0.4
+    via via3 [expr {$x-0.7}] $y
+    set t [net_v $net]
+    hwire metal4 $y [expr {$t-0.2}] [expr {$x-0.5}] 0.4
+    via via3 $t $y
+    lappend reach($net) $y
+}
+# the same from a point on metal4
+proc link4 {net x y} {
+    global reach
+    set t [net_v $net]
+    hwire metal4 $y [expr {$t-0.2}] $x 0.4
+    via via3 $t $y
+    lappend reach($net) $y
 }
 
-# one row device with the nets of its source, gate and drain, fingers strapped inside
-proc row_device {name type w l nf x nets} {
-    global row_y
+# one column device with the nets of its source, gate and drain, fingers strapped inside
+proc row_device {name type w l nf u nets} {
+    global row_v
     set cell [device ${type}fet_01v8 w $w l $l nf $nf guard 1]
-    place $name $cell $x $row_y
+    place $name $cell $row_v $u 90
     lassign $nets source gate drain
     set pitch [expr {$l+0.29}]
-    set gate_y [expr {$row_y + $w/2.0 + ($type eq "p" ? 0.32 : 0.275)}]
-    set first [expr {$x - $nf*$pitch/2.0}]
+    set gate_v [expr {$row_v + $w/2.0 + ($type eq "p" ? 0.32 : 0.275)}]
+    set first [expr {$u - $nf*$pitch/2.0}]
     if {$l < 0.5} {
         # short gate: stripes too close for two vias
-        rise_side $source [expr {$first}] $row_y -0.6
-        rise_side $drain [expr {$first+$pitch}] $row_y 0.6
-        rise $gate $x [expr {$gate_y+0.05}]
-        set unused [expr {2*$row_y-$gate_y}]
-        rect metal1 [expr {$x-0.2}] [expr {$unused-0.115}] [expr {$x+0.2}] [expr {$unused+0.115}]
+        rise_side $source $first $row_v -0.6
+        rise_side $drain [expr {$first+$pitch}] $row_v 0.6
+        rise $gate $u [expr {$gate_v+0.05}]
+        set unused [expr {2*$row_v-$gate_v}]
+        trect metal1 [expr {$u-0.2}] [expr {$unused-0.115}] [expr {$u+0.2}] [expr {$unused+0.115}]
     } elseif {$nf == 1} {
-        rise $source $first $row_y
-        rise $drain [expr {$first+$pitch}] $row_y
-        rise $gate $x $gate_y
+        rise $source $first $row_v
+        rise $drain [expr {$first+$pitch}] $row_v
+        rise $gate $u $gate_v
     } else {
         set sources {}; set drains {}
         for {set i 0} {$i <= $nf} {incr i} {
             if {$i % 2 == 0} { lappend sources [expr {$first+$i*$pitch}] } else { lappend drains [expr {$first+$i*$pitch}] }
         }
-        set sy [expr {$row_y - $w/4.0}]
-        set dy [expr {$row_y + $w/4.0}]
-        foreach s $sources { via via1 $s $sy }
-        foreach d $drains { via via1 $d $dy }
-        hwire metal2 $sy [lindex $sources 0] [lindex $sources end] 0.4
-        hwire metal2 $dy [lindex $drains 0] [lindex $drains end] 0.4
-        vwire metal2 [lindex $sources 0] $sy $row_y 0.32
-        rise $source [lindex $sources 0] $row_y
-        if {$nf % 2 == 1} {
-            rise $drain [lindex $drains end] $dy
-        } else {
-            set last [lindex $drains end]
-            rise $drain $last $dy
-        }
-        hwire metal1 $gate_y [expr {$first+0.3}] [expr {$first+$nf*$pitch-0.3}] 0.23
-        rise $gate [expr {$first+($nf/2)*$pitch+$pitch/2.0}] $gate_y
+        set sv [expr {$row_v - $w/4.0}]
+        set dv [expr {$row_v + $w/4.0}]
+        foreach s $sources { tvia via1 $s $sv }
+        foreach d $drains { tvia via1 $d $dv }
+        tline metal2 $sv [lindex $sources 0] [lindex $sources end] 0.4
+        tline metal2 $dv [lindex $drains 0] [lindex $drains end] 0.4
+        tcross metal2 [lindex $sources 0] $sv $row_v 0.32
+        rise $source [lindex $sources 0] $row_v
+        rise $drain [lindex $drains end] $dv
+        tline metal1 $gate_v [expr {$first+0.3}] [expr {$first+$nf*$pitch-0.3}] 0.23
+        rise $gate [expr {$first+($nf/2)*$pitch+$pitch/2.0}] $gate_v
     }
     if {$type eq "p"} {
         # n-tap ring to vdd
-        set ring [expr {$x + $nf*$pitch/2.0 + 0.57}]
-        rect locali $ring [expr {$row_y-0.15}] [expr {$ring+0.9}] [expr {$row_y+0.15}]
-        via mcon [expr {$ring+0.75}] $row_y
-        vwire metal1 [expr {$ring+0.75}] $row_y [expr {$row_y+1.2}] 0.29
-        rise vdd [expr {$ring+0.75}] [expr {$row_y+1.2}]
+        set ring [expr {$u + $nf*$pitch/2.0 + 0.57}]
+        trect locali $ring [expr {$row_v-0.15}] [expr {$ring+0.9}] [expr {$row_v+0.15}]
+        tvia mcon [expr {$ring+0.75}] $row_v
+        tcross metal1 [expr {$ring+0.75}] $row_v [expr {$row_v+1.2}] 0.29
+        rise vdd [expr {$ring+0.75}] [expr {$row_v+1.2}]
     }
 }
 
-row_device ps_p1 p 0.5 16 1 -176 {vdd ib ps_1}
-row_device ps_p2 p 2 4 6 -151 {vdd ps_2 ps_2}
-row_device ps_p3 p 2 4 1 -132 {vdd ps_2 replica_drain}
-row_device release_p p 1 0.15 1 -125 {vdd cal_reset_b reset_gate}
-row_device short_p p 4 0.15 1 -120 {inp cal_short_b inn}
-row_device short_n n 4 0.15 1 -115 {inp cal_short inn}
-row_device release_n n 1 0.15 1 -111 {starve cal_reset_b reset_gate}
-row_device follower n 1 1 1 -106 {pseudo_gate replica_drain vdd}
-row_device ps_n1 n 10 1 3 -99 {vss ps_1 ps_1}
-row_device starve n 10 1 3 -91 {vss ps_1 starve}
-row_device ps_n2 n 0.5 20 1 -76 {vss ps_1 ps_2}
-row_device sink_a n 0.5 20 1 -53 {follower_sink ps_1 pseudo_gate}
-row_device sink_b n 0.5 20 1 -30 {vss ps_1 follower_sink}
+row_device ps_p1 p 0.5 16 1 13.0 {vdd ib ps_1}
+row_device ps_p2 p 2 4 6 38.0 {vdd ps_2 ps_2}
+row_device ps_p3 p 2 4 1 57.0 {vdd ps_2 replica_drain}
+row_device lp_gate_p p 2 4 2 67.5 {vdd ps_2 lp_gate}
+row_device lp_feed_p p 2 4 8 93.1 {vdd ps_2 lp_feed}
+row_device release_p p 1 0.15 1 115.1 {vdd cal_reset_b reset_gate}
+row_device short_p p 4 0.15 1 120.1 {inp cal_short_b inn}
+row_device short_n n 4 0.15 1 125.1 {inp cal_short inn}
+row_device release_n n 1 0.15 1 129.1 {starve cal_reset_b reset_gate}
+row_device follower n 1 1 1 134.1 {pseudo_gate replica_drain vdd}
+row_device ps_n1 n 10 1 3 141.1 {vss ps_1 ps_1}
+row_device starve n 10 1 3 149.1 {vss ps_1 starve}
+row_device ps_n2 n 0.5 20 1 164.1 {vss ps_1 ps_2}
+row_device sink_a n 0.5 20 1 187.1 {follower_sink ps_1 pseudo_gate}
+row_device sink_b n 0.5 20 1 210.1 {vss ps_1 follower_sink}
+row_device lp_sink n 0.5 20 1 233.1 {vss ps_1 middle_copy}
 
-# pseudo-resistors in isolated p-wells, each well tied to the far end of its network (out, vcm)
-proc isolated_well {x1 y1 x2 y2} {
-    # deep n-well 1.03 um beyond the hole and an n-well ring on vdd over its edge
+# isolated p-wells: deep n-well 1.03 um beyond the holes and n-well over the rest of it, with an n-tap ring on vdd
+proc isolated_well {x1 y1 x2 y2 {holes {}}} {
     set d1 [expr {$x1-1.03}]; set e1 [expr {$y1-1.03}]; set d2 [expr {$x2+1.03}]; set e2 [expr {$y2+1.03}]
     rect dnwell $d1 $e1 $d2 $e2
-    set o1 [expr {$d1-0.4}]; set p1 [expr {$e1-0.4}]; set o2 [expr {$d2+0.4}]; set p2 [expr {$e2+0.4}]
-    rect nwell $o1 $p1 $o2 $y1
-    rect nwell $o1 $y2 $o2 $p2
-    rect nwell $o1 $p1 $x1 $p2
-    rect nwell $x2 $p1 $o2 $p2
+    rect nwell [expr {$d1-0.4}] [expr {$e1-0.4}] [expr {$d2+0.4}] [expr {$e2+0.4}]
+    if {[llength $holes] == 0} { set holes [list [list $x1 $y1 $x2 $y2]] }
+    foreach hole $holes {
+        lassign $hole a b c d
+        box ${a}um ${b}um ${c}um ${d}um
+        erase nwell
+    }
     tap_ring nsc nsd [expr {$d1+0.3}] [expr {$e1+0.3}] [expr {$d2-0.3}] [expr {$e2-0.3}]
     return [list [expr {$d1+0.75}] [expr {$e1+0.75}] [expr {$d2-0.75}] [expr {$e2-0.75}]]
 }
 set pseudo [device nfet_01v8 w 0.5 l 20 nf 1 guard 1]
-set pg_x -67.0
-
-# feedback side, body on out: out - ps_fb_a - ps_fb - ps_fb_b - inv, and the reset switch inv - out
-set fb_y 85.5
-set out_ring [isolated_well -64.5 [expr {$fb_y-3.5}] -10.5 [expr {$fb_y+3.5}]]
-place ps_fb_a $pseudo -52.0 $fb_y
-place ps_fb_b $pseudo -28.0 $fb_y
-place reset_fb $switch -13.0 $fb_y
-hwire metal1 $fb_y -41.855 -38.145 0.23
-rect metal1 -13.2 [expr {$fb_y+0.37}] -12.8 [expr {$fb_y+0.6}]
-hwire metal1 $fb_y -17.855 -13.22 0.23
-set fb_net [expr {$fb_y+2.5}]
-via via1 -62.145 $fb_y
-vwire metal2 -62.145 $fb_y $fb_net 0.32
-hwire metal1 $fb_y -12.78 -12.2 0.23
-via via1 -12.25 $fb_y
-vwire metal2 -12.25 $fb_y $fb_net 0.32
-hwire metal2 $fb_net -62.3 -12.1 0.4
-# the p-tap ring of ps_fb_a ties the well to out
-rect locali -55.15 [expr {$fb_y+1.035}] -54.85 [expr {$fb_y+1.6}]
-via mcon -55.0 [expr {$fb_y+1.45}]
-hwire metal1 [expr {$fb_y+1.45}] -55.0 -54.3 0.29
-via via1 -54.3 [expr {$fb_y+1.45}]
-vwire metal2 -54.3 [expr {$fb_y+1.45}] $fb_net 0.32
-via via1 -15.5 $fb_y
-vwire metal2 -15.5 $inv_y $fb_y 0.32
-hwire metal2 $inv_y -15.5 $pair_left 0.6
-hwire metal4 98.0 -30.4 [expr {$out_x+0.2}] 0.6
-vwire metal3 $out_x $out_y 98.0 0.6
-via via3 $out_x 98.0
-via via3 -30.0 98.0
-vwire metal3 -30.0 $fb_net 98.0 0.4
-via via2 -30.0 $fb_net
-# reset_gate reaches both switches from the west, clear of inv, noninv and the pseudo-resistor nodes
-set reset_west -70.0
-set reset_north [expr {$fb_y+5.7}]
-via via1 -13.0 [expr {$fb_y-0.6}]
-hwire metal2 [expr {$fb_y-0.6}] -13.0 -9.0 0.4
-vwire metal2 -9.0 [expr {$fb_y-0.6}] $reset_north 0.4
-hwire metal2 $reset_north $reset_west -9.0 0.4
-via via1 -51.0 [expr {$fb_y-0.525}]
-via via1 -23.0 [expr {$fb_y-0.525}]
-vwire metal2 -51.0 [expr {$fb_y-2.5}] [expr {$fb_y-0.525}] 0.32
-vwire metal2 -23.0 [expr {$fb_y-2.5}] [expr {$fb_y-0.525}] 0.32
-hwire metal2 [expr {$fb_y-2.5}] $pg_x -23.0 0.4
-
-# reference side, body on vcm: noninv - ps_ref_b - ps_ref - ps_ref_a - vcm, the reset switch vcm - noninv,
-# and the replica whose gate sets pseudo_gate
-set ref_y 55.0
-set vcm_ring [isolated_well -64.5 52.5 -10.5 73.5]
 set reference_switch [device nfet_01v8 w 0.75 l 0.15 nf 1 guard 1]
-place ps_ref_b $pseudo -52.0 $ref_y
-place ps_ref_a $pseudo -28.0 $ref_y
-place reset_ref $reference_switch -13.0 $ref_y
-hwire metal1 $ref_y -41.855 -38.145 0.23
-rect metal1 -13.2 [expr {$ref_y-0.765}] -12.8 [expr {$ref_y-0.535}]
-hwire metal1 $ref_y -17.855 -13.22 0.23
-via via1 -62.145 $ref_y
-vwire metal2 -62.145 $noninv_y $ref_y 0.32
-hwire metal1 $ref_y -12.78 -12.2 0.23
-via via1 -12.25 $ref_y
-vwire metal2 -12.25 $noninv_y $ref_y 0.32
-hwire metal2 $noninv_y -62.3 $pair_left 0.6
-via via1 -15.5 $ref_y
-vwire metal2 -15.5 $ref_y [expr {$ref_y+2.0}] 0.32
-via via2 -15.5 [expr {$ref_y+2.0}]
-vwire metal3 -15.5 [expr {$ref_y+2.0}] $vcm_y 0.4
-via via3 -15.5 $vcm_y
-set reset_middle [expr {$ref_y+4.5}]
-via via1 -13.0 [expr {$ref_y+0.75}]
-vwire metal2 -13.0 [expr {$ref_y+0.75}] [expr {$ref_y+3.0}] 0.32
-hwire metal2 [expr {$ref_y+3.0}] -13.0 -10.8 0.4
-stack -12.2 $reset_middle 2 4
-vwire metal2 -12.2 [expr {$ref_y+3.0}] $reset_middle 0.4
-hwire metal2 [expr {$ref_y+3.0}] -12.2 -10.8 0.4
-hwire metal4 $reset_middle $reset_west -11.5 0.4
-vwire metal2 $reset_west [net_y reset_gate] $reset_north 0.4
-via via2 $reset_west [net_y reset_gate]
-lappend reach(reset_gate) $reset_west
-stack $reset_west $reset_middle 2 4
-via via1 -51.0 [expr {$ref_y+0.525}]
-via via1 -36.0 [expr {$ref_y+0.525}]
-vwire metal2 -51.0 [expr {$ref_y+0.525}] [expr {$ref_y+2.5}] 0.32
-vwire metal2 -36.0 [expr {$ref_y+0.525}] [expr {$ref_y+2.5}] 0.32
-hwire metal2 [expr {$ref_y+2.5}] $pg_x -36.0 0.4
-# replica, eight 10/2 fingers
+
+# pseudo-resistors of both sides, mirror images about the input pair's axis
+# inv side in a well at settled: settled - ps_fb_a - ps_fb - ps_fb_b - inv, and the reset switch inv - settled
+# noninv side in a well at vcm: vcm - ps_ref_a - ps_ref - ps_ref_b - noninv, and the reset switch noninv - vcm
+set fb_y 85.5
+set ref_y 44.5
+set pg_x -57.0
+set reset_west -60.0
+set fb_ring [isolated_well -54.5 [expr {$fb_y-3.5}] -0.5 [expr {$fb_y+3.5}]]
+set ref_ring [isolated_well -54.5 [expr {$ref_y-3.5}] -0.5 [expr {$ref_y+3.5}]]
+place ps_fb_a $pseudo -42.0 $fb_y
+place ps_fb_b $pseudo -18.0 $fb_y
+place reset_fb $switch -3.0 $fb_y
+place ps_ref_a $pseudo -42.0 $ref_y
+place ps_ref_b $pseudo -18.0 $ref_y
+place reset_ref $reference_switch -3.0 $ref_y
+foreach {y s input input_y} [list $fb_y 1 inv $inv_y $ref_y -1 noninv $noninv_y] {
+    set outer [expr {$y+2.5*$s}]
+    # inner node between the two halves
+    hwire metal1 $y -31.855 -28.145 0.23
+    # input node between the pseudo-resistor and the reset switch
+    hwire metal1 $y -7.855 -3.22 0.23
+    via via1 -5.5 $y
+    vwire metal2 -5.5 $input_y $y 0.32
+    hwire metal2 $input_y -5.5 $pair_left 0.6
+    # far ends and the well tie on the strap outside
+    via via1 -52.145 $y
+    vwire metal2 -52.145 $y $outer 0.32
+    hwire metal1 $y -2.78 -2.2 0.23
+    via via1 -2.25 $y
+    vwire metal2 -2.25 $y $outer 0.32
+    hwire metal2 $outer -52.3 -2.1 0.4
+    rect locali -45.15 [expr {$y+1.035*$s}] -44.85 [expr {$y+1.6*$s}]
+    via mcon -45.0 [expr {$y+1.45*$s}]
+    hwire metal1 [expr {$y+1.45*$s}] -45.0 -44.3 0.29
+    via via1 -44.3 [expr {$y+1.45*$s}]
+    vwire metal2 -44.3 [expr {$y+1.45*$s}] $outer 0.32
+    # pseudo_gate on the gate contacts that face the axis
+    set pg_line [expr {$y-2.5*$s}]
+    foreach x {-41.0 -13.0} {
+        via via1 $x [expr {$y-0.525*$s}]
+        vwire metal2 $x $pg_line [expr {$y-0.525*$s}] 0.32
+    }
+    hwire metal2 $pg_line $pg_x -13.0 0.4
+    # reset_gate from the west on metal3, beyond the outer strap
+    set gate [expr {$input eq "inv" ? $y-0.6 : $y+0.75}]
+    set unused [expr {$input eq "inv" ? $y+0.37 : $y-0.765}]
+    rect metal1 -3.2 $unused -2.8 [expr {$unused+0.23}]
+    via via1 -3.0 $gate
+    hwire metal2 $gate -3.0 1.0 0.4
+    set reset_line [expr {$y+5.7*$s}]
+    vwire metal2 1.0 $gate $reset_line 0.4
+    via via2 1.0 $reset_line
+    hwire metal3 $reset_line $reset_west 1.0 0.4
+    via via2 $reset_west $reset_line
+}
+vwire metal2 $pg_x [expr {$ref_y+2.5}] [expr {$fb_y-2.5}] 0.4
+link pseudo_gate $pg_x 65.0
+vwire metal2 $reset_west [expr {$ref_y-5.7}] [expr {$fb_y+5.7}] 0.4
+link reset_gate $reset_west 63.0
+set fb_net [expr {$fb_y+2.5}]
+set ref_net [expr {$ref_y-2.5}]
+
+# replica of the pseudo-resistors, eight 10/2 fingers in its own well at vcm
 set replica [device nfet_01v8 w 10 l 2 nf 8 guard 1]
-set replica_x -40.0
-set replica_y 66.5
+set replica_x -30.0
+set replica_y 22.5
+set replica_ring [isolated_well -42.0 15.0 -18.0 30.0]
 place replica $replica $replica_x $replica_y
 set sources {}; set drains {}
 for {set i 0} {$i <= 8} {incr i} {
@@ -719,112 +726,248 @@ for {set i 0} {$i <= 8} {incr i} {
     if {$i % 2 == 0} { lappend sources $sx; via via1 $sx [expr {$replica_y-2.5}] } else { lappend drains $sx; via via1 $sx [expr {$replica_y+2.5}] }
 }
 hwire metal2 [expr {$replica_y-2.5}] [lindex $sources 0] [lindex $sources end] 0.4
-hwire metal2 [expr {$replica_y+2.5}] [lindex $drains 0] -29.0 0.4
-hwire metal1 [expr {$replica_y+5.275}] -48.995 -31.005 0.23
-via via1 -48.5 [expr {$replica_y+5.275}]
-hwire metal2 [expr {$replica_y+5.275}] $pg_x -48.5 0.4
-via via2 -41.15 [expr {$replica_y-2.5}]
-vwire metal3 -41.15 [expr {$replica_y-2.5}] $vcm_y 0.4
-via via3 -41.15 $vcm_y
+hwire metal2 [expr {$replica_y+2.5}] [lindex $drains 0] -19.0 0.4
+link replica_drain -19.0 [expr {$replica_y+2.5}]
+hwire metal1 [expr {$replica_y+5.275}] -38.995 -21.005 0.23
+via via1 -38.5 [expr {$replica_y+5.275}]
+vwire metal2 -38.5 [expr {$replica_y+5.275}] 29.5 0.32
+link pseudo_gate -38.5 29.5
 # the replica's p-tap ring ties the well to vcm
 set tie_y [expr {$replica_y-5.785}]
-rect locali -45.15 [expr {$tie_y-0.6}] -44.85 $tie_y
-via mcon -45.0 [expr {$tie_y-0.45}]
-hwire metal1 [expr {$tie_y-0.45}] -45.0 -44.3 0.29
-via via1 -44.3 [expr {$tie_y-0.45}]
-vwire metal2 -44.3 [expr {$tie_y-0.45}] [expr {$replica_y-2.5}] 0.32
-# pseudo_gate and replica drain down to the channel
-vwire metal2 $pg_x [net_y pseudo_gate] [expr {$fb_y-2.5}] 0.4
-via via2 $pg_x [net_y pseudo_gate]
-lappend reach(pseudo_gate) $pg_x
-# replica drain hops over noninv on metal3
-vwire metal2 -29.0 [expr {$noninv_y+2.0}] [expr {$replica_y+2.5}] 0.32
-via via2 -29.0 [expr {$noninv_y+2.0}]
-vwire metal3 -29.0 [expr {$noninv_y-2.0}] [expr {$noninv_y+2.0}] 0.4
-via via2 -29.0 [expr {$noninv_y-2.0}]
-vwire metal2 -29.0 [net_y replica_drain] [expr {$noninv_y-2.0}] 0.32
-via via2 -29.0 [net_y replica_drain]
-lappend reach(replica_drain) -29.0
-# both wells' n-well rings to vdd
-vwire metal1 [lindex $out_ring 0] [lindex $vcm_ring 3] [lindex $out_ring 1] 0.3
-stack -45.0 [lindex $out_ring 3] 1 4
-vwire metal4 -43.6 [lindex $out_ring 3] $vdd_y 1.0
+rect locali -35.15 [expr {$tie_y-0.6}] -34.85 $tie_y
+via mcon -35.0 [expr {$tie_y-0.45}]
+hwire metal1 [expr {$tie_y-0.45}] -35.0 -34.3 0.29
+via via1 -34.3 [expr {$tie_y-0.45}]
+vwire metal2 -34.3 [expr {$tie_y-0.45}] [expr {$replica_y-2.5}] 0.32
 
-# capacitors of the network
-set pg_cap_top [cap_array pseudo_gate_cap 17.5 2 2 -110.0 70.0]
-set pg_cap_bottom [expr {70.0-2*(17.5+1.6)/2}]
-via via4 -88.0 $pg_cap_top
-hwire metal5 $pg_cap_top -100.0 -88.0 1.7
-vwire metal4 -88.0 [net_y pseudo_gate] $pg_cap_top 1.0
-via via3 -88.0 [net_y pseudo_gate]
-lappend reach(pseudo_gate) -88.0
-vwire metal3 -100.0 [net_y vcm] [expr {$pg_cap_bottom+0.8}] 0.6
-lappend reach(vcm) -100.0
-
-set release_cap [device cap_mim_m3_1 w 5 l 5]
-place release_cap $release_cap -150.0 70.0
-rect metal4 -151.0 64.5 -150.4 67.8
-via via3 -150.7 64.5
-via via2 -149.9 64.5
-hwire metal3 64.5 -150.7 -149.9 0.4
-vwire metal2 -149.9 [net_y reset_gate] 64.5 0.32
-via via2 -149.9 [net_y reset_gate]
-lappend reach(reset_gate) -149.9
-via via2 -147.4 70.0
-vwire metal2 -147.4 [net_y vss] 70.0 0.32
-via via2 -147.4 [net_y vss]
-lappend reach(vss) -147.4
-
-# channel nets and their ways out
-set west -205.0
-foreach {net x} {vss -192.0 vdd -194.0 vcm -196.0 inn -198.0 inp -200.0 reset_gate -202.0 ib -5.0} { lappend reach($net) $x }
-foreach {net y} $channel {
-    if {![info exists reach($net)]} continue
-    set xs [lsort -real $reach($net)]
-    set x1 [lindex $xs 0]; set x2 [lindex $xs end]
-    if {$net in {cal_reset_b cal_short cal_short_b}} { set x1 $west }
-    hwire metal3 $y [expr {$x1-0.2}] [expr {$x2+0.2}] 0.4
+# vcm: reference well, replica and the reference unit, on metal4 at 35 um and up a metal3 drop at x = 10 um
+set vcm_link 35.0
+vwire metal2 -39.16 [expr {$replica_y-2.5}] $vcm_link 0.32
+vwire metal2 -52.145 $ref_net $vcm_link 0.32
+foreach x {-52.145 -39.16} {
+    via via2 $x $vcm_link
+    hwire metal3 $vcm_link [expr {$x-0.2}] [expr {$x+0.9}] 0.4
+    via via3 [expr {$x+0.7}] $vcm_link
 }
-via via3 -192.0 [net_y vss]
-vwire metal4 -192.0 $vss_y [net_y vss] 1.0
-via via3 -194.0 [net_y vdd]
-vwire metal4 -194.0 [net_y vdd] $vdd_y 1.0
-hwire metal4 $vdd_y -194.5 -60 2.0
-hwire metal4 $vss_y -192.5 -60 2.0
-via via3 -196.0 [net_y vcm]
-vwire metal4 -196.0 [net_y vcm] $vcm_y 1.0
-hwire metal4 $vcm_y -196.5 -40.0 1.0
-via via3 -198.0 [net_y inn]
-vwire metal4 -198.0 [net_y inn] $inn_link_y 1.0
-hwire metal4 $inn_link_y -198.5 $left_link 1.8
-via via3 -200.0 [net_y inp]
-vwire metal4 -200.0 [net_y inp] $inp_bus_y 1.0
-via via4 -200.0 $inp_bus_y
-hwire metal5 $inp_bus_y -200.8 [expr {[cx 2]-6.0}] 3.0
-via via2 -202.0 [net_y reset_gate]
-vwire metal2 -202.0 $reset_y [net_y reset_gate] 0.4
-via via2 -202.0 $reset_y
-hwire metal3 $reset_y -202.2 -40.0 0.6
-# ib from the current-source row
+vwire metal3 10.0 $vcm_link $vcm_y 0.4
+via via3 10.0 $vcm_link
+via via3 10.0 $vcm_y
+link4 vcm 10.2 $vcm_link
+
+# well rings to vdd
+vwire metal1 [lindex $fb_ring 0] [lindex $ref_ring 3] [lindex $fb_ring 1] 0.3
+vwire metal1 -41.5 [lindex $replica_ring 3] [lindex $ref_ring 1] 0.3
+stack -35.0 [lindex $fb_ring 3] 1 4
+vwire metal4 -33.6 [lindex $fb_ring 3] $vdd_y 1.0
+
+# output low-pass pair, one stack of 1.5/20 devices in a well at middle, order dummy S O O S S O O S dummy
+# from the bottom, so that the settled half (S) and the out half (O) share a centroid
+set lp_unit [device nfet_01v8 w 1.5 l 20 nf 1 guard 0]
+set xm -20.0
+set lp_y0 100.1
+set lp_pitch 3.0
+set middle_ring [isolated_well [expr {$xm-16.6}] 97.5 [expr {$xm+13.0}] 137.9 \
+    [list [list [expr {$xm-16.6}] 97.5 [expr {$xm+13.0}] 129.7] [list [expr {$xm-16.6}] 132.7 [expr {$xm+13.0}] 137.9]]]
+tap_ring psc psd [expr {$xm-16.2}] 97.9 [expr {$xm+12.6}] 129.3
+tap_ring psc psd [expr {$xm-16.2}] 133.1 [expr {$xm+12.6}] 137.5
+set ring_left [expr {$xm-15.75}]
+set ring_right [expr {$xm+12.15}]
+proc lp_y {p} { global lp_y0 lp_pitch; expr {$lp_y0+$p*$lp_pitch} }
+# position: left net, right net
+set lp_stack {0 {middle middle} 1 {settled lp_settled_1} 2 {out lp_out_1} 3 {lp_out_2 lp_out_1} 4 {lp_settled_2 lp_settled_1}
+    5 {lp_settled_2 lp_settled_3} 6 {lp_out_2 lp_out_3} 7 {middle lp_out_3} 8 {middle lp_settled_3} 9 {middle middle}}
+foreach {p nets} $lp_stack {
+    set y [lp_y $p]
+    place lp_$p $lp_unit $xm $y
+    if {$p == 0 || $p == 9} {
+        # dummy: every terminal on the well
+        hwire metal1 $y [expr {$ring_left+0.1}] [expr {$xm-10.03}] 0.23
+        hwire metal1 $y [expr {$xm+10.03}] [expr {$ring_right-0.1}] 0.23
+        hwire metal1 [expr {$y+1.025}] [expr {$xm+9.9}] [expr {$ring_right-0.1}] 0.23
+        continue
+    }
+    via via1 [expr {$xm-4.0}] [expr {$y+1.025}]
+}
+# series links on metal1 tracks beside the stack, the inner track for neighbours
+proc lp_link {side track p1 p2} {
+    global xm
+    set x [expr {$xm+$side*(10.9+0.6*$track)}]
+    set y1 [lp_y $p1]; set y2 [lp_y $p2]
+    foreach y [list $y1 $y2] { hwire metal1 $y [expr {$xm+$side*10.03}] [expr {$x+$side*0.115}] 0.23 }
+    vwire metal1 $x [expr {$y1-0.115}] [expr {$y2+0.115}] 0.23
+}
+lp_link -1 0 4 5
+lp_link -1 1 3 6
+lp_link 1 1 1 4
+lp_link 1 1 5 8
+lp_link 1 0 2 3
+lp_link 1 0 6 7
+foreach p {7 8} { hwire metal1 [lp_y $p] [expr {$ring_left+0.1}] [expr {$xm-10.03}] 0.23 }
+
+# reset switch between the settled and out ends, turned so that its two diffusions face them
+set reset_out_cell [device nfet_01v8 w 2.1 l 0.15 nf 1 guard 0]
+set xr [expr {$xm-13.4}]
+set settled_y [lp_y 1]
+set out_in_y [lp_y 2]
+set yr [expr {($settled_y+$out_in_y)/2}]
+place reset_out $reset_out_cell $xr $yr 90
+hwire metal1 $settled_y [expr {$xr-0.115}] [expr {$xm-10.03}] 0.23
+vwire metal1 $xr [expr {$settled_y-0.115}] [expr {$yr-0.22}] 0.23
+hwire metal1 $out_in_y [expr {$xr-0.115}] [expr {$xm-10.03}] 0.23
+vwire metal1 $xr [expr {$yr+0.22}] [expr {$out_in_y+0.115}] 0.23
+rect metal1 [expr {$xr-1.95}] [expr {$yr-0.115}] [expr {$xr-1.3}] [expr {$yr+0.115}]
+rect metal1 [expr {$xr+1.21}] [expr {$yr-0.15}] [expr {$xr+1.55}] [expr {$yr+0.15}]
+via via1 [expr {$xr-1.8}] $yr
+hwire metal2 $yr [expr {$xr-1.8}] -38.6 0.32
+vwire metal2 -38.6 95.5 $yr 0.32
+link reset_gate -38.6 95.5
+
+# settled down to the inv-side strap and west to its capacitor
+set settled_x [expr {$xm-12.5}]
+via via1 $settled_x $settled_y
+vwire metal2 $settled_x $fb_net $settled_y 0.32
+stack $settled_x 99.5 2 4
+set settled_cap [device cap_mim_m3_1 w 35 l 35]
+place settled_cap $settled_cap -58.0 115.5 180
+hwire metal4 99.5 -40.2 [expr {$settled_x+0.9}] 0.6
+vwire metal4 -40.1 99.5 101.0 0.4
+link4 vss -76.0 110.0
+
+# out from the amplifier on metal4, up a metal3 drop east of the well and across the stack
+stack [expr {$xr+0.2}] $out_in_y 1 3
+hwire metal3 $out_in_y [expr {$xr+0.7}] -2.8 0.4
+vwire metal3 -3.0 98.0 $out_in_y 0.6
+via via3 -3.0 98.0
+vwire metal3 $out_x $out_y 98.0 0.6
+via via3 $out_x 98.0
+hwire metal4 98.0 -3.3 [expr {$out_x+0.3}] 0.6
+
+# gate bias replica of one pair device, in the second hole of the same deep n-well
+set copy_y 135.3
+place lp_replica $lp_unit $xm $copy_y
+hwire metal1 $copy_y [expr {$ring_left+0.1}] [expr {$xm-10.03}] 0.23
+rect metal1 [expr {$xm+9.9}] [expr {$copy_y+0.6}] [expr {$xm+10.26}] [expr {$copy_y+1.14}]
+via via1 [expr {$xm-4.0}] [expr {$copy_y+1.025}]
+vwire metal2 [expr {$xm-4.0}] [expr {[lp_y 1]+1.025}] 141.0 0.32
+hwire metal2 141.0 -39.5 [expr {$xm-4.0}] 0.32
+link lp_gate -39.5 141.0
+via via1 $ring_left $copy_y
+hwire metal2 $copy_y -39.5 $ring_left 0.32
+link middle_copy -39.5 $copy_y
+# deep n-well ring to vdd
+stack -15.0 [lindex $middle_ring 1] 1 4
+vwire metal4 -13.6 $vdd_y [lindex $middle_ring 1] 1.0
+
+# pfet follower of middle and its diode copy on middle_copy, ABBA in one n-well at lp_feed
+set pair_cell [device pfet_01v8 w 1 l 4 nf 4 guard 0]
+set xp $xm
+set yp 148.5
+place follower_pair $pair_cell $xp $yp
+tap_ring nsc nsd [expr {$xp-11.5}] [expr {$yp-3.0}] [expr {$xp+11.5}] [expr {$yp+3.0}]
+rect nwell [expr {$xp-12.7}] [expr {$yp-4.2}] [expr {$xp+12.7}] [expr {$yp+4.2}]
+# outer fingers: follower, gate on middle
+foreach s {-1 1} { via via1 [expr {$xp+$s*6.435}] [expr {$yp+0.82}] }
+hwire metal2 [expr {$yp+0.82}] [expr {$xp-6.435}] -4.3 0.32
+via via1 $ring_right 120.0
+hwire metal2 120.0 $ring_right -4.34 0.32
+vwire metal2 -4.5 120.0 [expr {$yp+0.82}] 0.32
+# inner fingers: the diode, gates and drain on middle_copy
+hwire metal1 [expr {$yp-0.82}] [expr {$xp-4.125}] [expr {$xp+4.125}] 0.23
+rect metal1 [expr {$xp-0.115}] [expr {$yp-0.82}] [expr {$xp+0.115}] [expr {$yp-0.5}]
+via via1 $xp [expr {$yp-0.82}]
+vwire metal2 $xp 137.05 [expr {$yp-0.82}] 0.32
+via via1 $xp 137.05
+# shared source stripes to the tap ring
+foreach s {-1 1} {
+    set x [expr {$xp+$s*4.29}]
+    via via1 $x $yp
+    vwire metal2 $x [expr {$yp-2.55}] $yp 0.32
+    via via1 $x [expr {$yp-2.55}]
+}
+via via1 [expr {$xp-11.05}] $yp
+hwire metal2 $yp [expr {$xp-13.0}] [expr {$xp-11.05}] 0.32
+link lp_feed [expr {$xp-13.0}] $yp
+# follower drains to vss
+set drain_y [expr {$yp-5.5}]
+foreach s {-1 1} {
+    set x [expr {$xp+$s*8.58}]
+    via via1 $x $yp
+    vwire metal2 $x $drain_y $yp 0.32
+    via via2 $x $drain_y
+}
+hwire metal3 $drain_y [expr {$xp-10.2}] [expr {$xp+8.78}] 0.4
+via via3 [expr {$xp-10.0}] $drain_y
+link4 vss [expr {$xp-9.8}] $drain_y
+
+# pseudo_gate capacitor, top plate west on metal5 to the channel, bottom plate on vcm
+set pg_cap_x -55.0
+set pg_cap_y 175.0
+set pg_cap_top [cap_array pseudo_gate_cap 17.5 2 2 $pg_cap_x $pg_cap_y]
+set pg_cap_bottom [expr {$pg_cap_y-(17.5+1.6)}]
+hwire metal5 $pg_cap_top [expr {[net_v pseudo_gate]-0.8}] [expr {$pg_cap_x-10.0}] 1.7
+via via4 [expr {[net_v pseudo_gate]+1.0}] $pg_cap_top
+hwire metal4 $pg_cap_top [expr {[net_v pseudo_gate]-0.2}] [expr {[net_v pseudo_gate]+1.0}] 0.4
+via via3 [net_v pseudo_gate] $pg_cap_top
+lappend reach(pseudo_gate) $pg_cap_top
+vwire metal3 -68.0 154.2 [expr {$pg_cap_bottom+0.8}] 0.6
+via via3 -68.0 154.2
+link4 vcm -67.8 154.2
+
+# release capacitor, top plate on reset_gate and bottom plate on vss
+set release_cap [device cap_mim_m3_1 w 5 l 5]
+set rc_x -70.0
+set rc_y 205.0
+place release_cap $release_cap $rc_x $rc_y
+rect metal4 [expr {$rc_x-1.0}] [expr {$rc_y-5.7}] [expr {$rc_x-0.4}] [expr {$rc_y-2.2}]
+link4 reset_gate [expr {$rc_x-0.4}] [expr {$rc_y-5.5}]
+vwire metal4 [expr {$rc_x+3.17}] $rc_y [expr {$rc_y+4.7}] 0.4
+link4 vss [expr {$rc_x+3.37}] [expr {$rc_y+4.5}]
+
+# ib from the current-source row, along the bottom edge
 stack 182.0 $ib_y 1 4
-vwire metal4 183.4 $ib_y 96.0 0.6
-hwire metal4 96.0 -5.0 183.7 0.4
-via via3 -5.0 96.0
-vwire metal3 -5.0 [net_y ib] 96.0 0.4
+vwire metal4 183.4 8.2 $ib_y 0.6
+link4 ib 183.7 8.5
+
+# ports on the channel and ways out of it
+foreach net {cal_reset_b cal_short cal_short_b} { lappend reach($net) 0.5 }
+lappend reach(reset_gate) $reset_y
+lappend reach(vss) $vss_y
+lappend reach(vdd) $vdd_y
+set inn_west 215.0
+set inp_west 218.0
+lappend reach(inn) $inn_west
+lappend reach(inp) $inp_west
+foreach {net u} $channel {
+    if {![info exists reach($net)]} continue
+    set us [lsort -real $reach($net)]
+    tline metal3 $u [expr {[lindex $us 0]-0.2}] [expr {[lindex $us end]+0.2}] 0.4
+}
+via via3 [net_v vss] $vss_y
+hwire metal4 $vss_y [expr {[net_v vss]-0.5}] -60 2.0
+via via3 [net_v vdd] $vdd_y
+hwire metal4 $vdd_y [expr {[net_v vdd]-0.5}] -60 2.0
+hwire metal3 $reset_y [expr {[net_v reset_gate]-0.2}] -40.0 0.6
+via via3 [net_v inn] $inn_west
+hwire metal4 $inn_west [expr {[net_v inn]-0.2}] $left_link 1.0
+via via3 [net_v inp] $inp_west
+hwire metal4 $inp_west [expr {[net_v inp]-0.2}] -2.3 1.0
+via via4 -3.0 $inp_west
+vwire metal5 -3.0 [expr {$inp_bus_y-1.5}] [expr {$inp_west+0.85}] 1.7
+hwire metal5 $inp_bus_y -3.85 [expr {[cx 2]-6.0}] 3.0
 
 # ports
-pin vdd metal4 -194.5 [expr {$vdd_y-1}] -190.5 [expr {$vdd_y+1}]
-pin vss metal4 -192.5 [expr {$vss_y-1}] -188.5 [expr {$vss_y+1}]
+pin vdd metal4 -66.0 [expr {$vdd_y-1}] -62.0 [expr {$vdd_y+1}]
+pin vss metal4 -70.0 [expr {$vss_y-1}] -66.0 [expr {$vss_y+1}]
 pin inp metal5 [expr {$right_link-1.5}] [expr {$inp_bus_y-1.5}] [expr {$right_link+0.9}] [expr {$inp_bus_y+1.5}]
 pin inn metal5 [expr {$left_link-0.9}] [expr {$inn_bus_y-1.5}] [expr {$left_link+1.5}] [expr {$inn_bus_y+1.5}]
-pin vcm metal4 -60.0 [expr {$vcm_y-0.5}] -56.0 [expr {$vcm_y+0.5}]
+pin vcm metal4 20.0 [expr {$vcm_y-0.5}] 24.0 [expr {$vcm_y+0.5}]
 pin out metal3 [expr {$out_x-0.3}] 84.0 [expr {$out_x+0.3}] 88.0
 pin ib metal1 150.0 [expr {$ib_y-0.115}] 154.0 [expr {$ib_y+0.115}]
-pin cal_short metal3 $west [expr {[net_y cal_short]-0.2}] [expr {$west+2}] [expr {[net_y cal_short]+0.2}]
-pin cal_short_b metal3 $west [expr {[net_y cal_short_b]-0.2}] [expr {$west+2}] [expr {[net_y cal_short_b]+0.2}]
-pin cal_reset_b metal3 $west [expr {[net_y cal_reset_b]-0.2}] [expr {$west+2}] [expr {[net_y cal_reset_b]+0.2}]
+foreach net {cal_short cal_short_b cal_reset_b} {
+    pin $net metal3 [expr {[net_v $net]-0.2}] 0.3 [expr {[net_v $net]+0.2}] 2.3
+}
 # cal_reset is a port of the cell that nothing inside uses
-pin cal_reset metal3 $west 44.0 [expr {$west+2}] 44.4
+pin cal_reset metal3 -99.0 0.0 -98.6 2.0
 
 gds write lna.gds
 quit -noprompt
