@@ -390,17 +390,17 @@ hwire metal3 $reset_y -40.0 243.2 0.6
 
 # capacitor array
 # 40 + 40 input units, feedback and reference units at the centre, dummy ring on vss
-# columns of inv units (A) and noninv units (B) in ABBA order, with bottom plates on metal2 under each column
-# and top plates on metal5 over it
+# columns of inv units (A) and noninv units (B), the right half a mirror image of the left with A and B exchanged,
+# bottom plates on metal2 under each column and top plates on metal5 over it
 set ax0 15.0
 set ay0 130.0
 set apx 20.5
 set apy 19.6
 set unit [device cap_mim_m3_1 w 15.66 l 15.66]
-set columns {A B B A A B B A A B B A}
+set columns {B A B A A A B B B A B A}
 set inn_link_y 119.5
-set noninv_bus_y 116.5
-set inv_bus_y 114.5
+set inv_bus_y 116.5
+set noninv_bus_y 114.5
 set inp_bus_y 111.0
 set vcm_y 105.0
 set top_edge [expr {$ay0+8*$apy+8.03}]
@@ -410,48 +410,66 @@ set left_link [expr {$ax0-8.76-3.5}]
 set right_link [expr {$ax0+13*$apx+8.76+3.5}]
 proc cx {c} { global ax0 apx; expr {$ax0+$c*$apx} }
 proc cy {r} { global ay0 apy; expr {$ay0+$r*$apy} }
+# the right half is drawn flipped, so every offset from a unit's centre changes sign there
+proc side {c} { expr {$c >= 7 ? -1 : 1} }
 
 for {set c 0} {$c < 14} {incr c} {
+    set s [side $c]
     for {set r 0} {$r < 9} {incr r} {
         set x [cx $c]; set y [cy $r]
-        place unit_${c}_$r $unit $x $y
+        if {$s > 0} { place unit_${c}_$r $unit $x $y } else { place unit_${c}_$r $unit $x $y h }
         set ring [expr {$c == 0 || $c == 13 || $r == 0 || $r == 8}]
         set special ""
         if {!$ring && $r == 4 && $c >= 5 && $c <= 8} { set special [lindex {D F R D} [expr {$c-5}]] }
         if {$ring || $special eq "D"} {
             # dummy: plates shorted on metal4
-            rect metal4 [expr {$x+6.8}] [expr {$y-7.5}] [expr {$x+8.4}] [expr {$y+7.5}]
+            rect metal4 [expr {$x+$s*6.8}] [expr {$y-7.5}] [expr {$x+$s*8.4}] [expr {$y+7.5}]
         }
         if {$ring} {
-            if {$c < 13 && ($r == 0 || $r == 8)} { rect metal4 [expr {$x+8.3}] [expr {$y-1}] [expr {$x+$apx-8.2}] [expr {$y+1}] }
+            if {$c < 13 && ($r == 0 || $r == 8)} { rect metal4 [expr {$x+8.2}] [expr {$y-1}] [expr {$x+$apx-8.2}] [expr {$y+1}] }
             if {$r < 8 && ($c == 0 || $c == 13)} { rect metal4 [expr {$x-1}] [expr {$y+7.5}] [expr {$x+1}] [expr {$y+$apy-7.5}] }
             continue
         }
-        if {$special ne "F"} {
-            foreach dy {-5 0 5} { via via2 [expr {$x+8.0}] [expr {$y+$dy}] }
+        if {$special ne "D"} {
+            foreach dy {-5 0 5} { via via2 [expr {$x+$s*8.0}] [expr {$y+$dy}] }
         }
         if {$special eq ""} {
             # via4 may not sit on the plate contacts, so it lands below the plate
-            rect metal4 [expr {$x-1.43}] [expr {$y-9.6}] [expr {$x-0.03}] [expr {$y-7.5}]
-            via via4 [expr {$x-0.73}] [expr {$y-8.9}]
+            rect metal4 [expr {$x-$s*1.43}] [expr {$y-9.6}] [expr {$x-$s*0.03}] [expr {$y-7.5}]
+            via via4 [expr {$x-$s*0.73}] [expr {$y-8.9}]
         }
     }
 }
 
+# centre dummies to the ring on metal4 in the row gap above them
+set y [expr {[cy 4]+9.25}]
+foreach {c ring_c} {5 0 8 13} {
+    set s [side $c]
+    set x [cx $c]
+    rect metal4 [expr {$x+$s*6.8}] [expr {[cy 4]+7.5}] [expr {$x+$s*8.4}] [expr {$y+0.2}]
+    hwire metal4 $y [cx $ring_c] [expr {$x+$s*8.4}] 0.4
+}
+
 # column buses
+set inv_strips {}
+set noninv_strips {}
 for {set k 0} {$k < 12} {incr k} {
     set c [expr {$k+1}]
+    set s [side $c]
     set x [cx $c]
     set kind [lindex $columns $k]
-    set strip [expr {$x+8.0}]
+    set strip [expr {$x+$s*8.0}]
     set top_via [expr {[cy 7]+5}]
     if {$kind eq "A"} {
         vwire metal2 $strip $inv_bus_y $top_via 1.0
+        via via1 $strip $inv_bus_y
+        lappend inv_strips $strip
     } else {
         vwire metal2 $strip $noninv_bus_y $top_via 1.0
         via via1 $strip $noninv_bus_y
+        lappend noninv_strips $strip
     }
-    set left [expr {$x-6.0}]; set right [expr {$x+4.5}]
+    set left [expr {$s > 0 ? $x-6.0 : $x-4.5}]; set right [expr {$s > 0 ? $x+4.5 : $x+6.0}]
     set low [expr {[cy 1]-10.5}]; set high [expr {[cy 7]+3}]
     if {$c >= 5 && $c <= 8} {
         # split at the centre row
@@ -459,11 +477,11 @@ for {set k 0} {$k < 12} {incr k} {
         if {$kind eq "A"} {
             rect metal5 $left $mid_high $right [expr {$inn_bus_y+1.5}]
             rect metal5 $left [expr {$inn_link_y-1.0}] $right $mid_low
-            via via4 [expr {$x-0.73}] $inn_link_y
+            via via4 [expr {$x-$s*0.73}] $inn_link_y
         } else {
             rect metal5 $left [expr {$inp_bus_y-1.5}] $right $mid_low
             rect metal5 $left $mid_high $right [expr {$inp_link_y+1.0}]
-            via via4 [expr {$x-0.73}] $inp_link_y
+            via via4 [expr {$x-$s*0.73}] $inp_link_y
         }
     } elseif {$kind eq "A"} {
         rect metal5 $left $low $right [expr {$inn_bus_y+1.5}]
@@ -471,37 +489,32 @@ for {set k 0} {$k < 12} {incr k} {
         rect metal5 $left [expr {$inp_bus_y-1.5}] $right $high
     }
 }
-hwire metal2 $inv_bus_y [expr {[cx 1]+7.5}] [expr {[cx 12]+8.5}] 1.0
-hwire metal1 $noninv_bus_y [expr {[cx 2]+7.5}] [expr {[cx 11]+8.5}] 1.0
-hwire metal5 $inp_bus_y [expr {[cx 2]-6.0}] [expr {$right_link+0.9}] 3.0
-hwire metal5 $inn_bus_y [expr {$left_link-0.9}] [expr {[cx 12]+4.5}] 3.0
-hwire metal4 $inn_link_y [expr {$left_link-0.9}] [expr {[cx 8]}] 1.8
-hwire metal4 $inp_link_y [expr {[cx 6]-1.5}] [expr {$right_link+0.9}] 1.8
+set inv_strips [lsort -real $inv_strips]
+set noninv_strips [lsort -real $noninv_strips]
+hwire metal1 $inv_bus_y [expr {[lindex $inv_strips 0]-0.5}] [expr {[lindex $inv_strips end]+0.5}] 1.0
+hwire metal1 $noninv_bus_y [expr {[lindex $noninv_strips 0]-0.5}] [expr {[lindex $noninv_strips end]+0.5}] 1.0
+hwire metal5 $inp_bus_y [expr {[cx 1]-6.0}] [expr {$right_link+0.9}] 3.0
+hwire metal5 $inn_bus_y [expr {$left_link-0.9}] [expr {[cx 12]+6.0}] 3.0
+hwire metal4 $inn_link_y [expr {$left_link-0.9}] [expr {[cx 6]}] 1.8
+hwire metal4 $inp_link_y [expr {[cx 7]-1.5}] [expr {$right_link+0.9}] 1.8
 vwire metal4 $left_link $inn_link_y $inn_bus_y 1.8
 via via4 $left_link $inn_bus_y
 vwire metal4 $right_link $inp_bus_y $inp_link_y 1.8
 via via4 $right_link $inp_bus_y
 
-# feedback unit: top plate to out, bottom plate to inv, each on metal3 down a column gap
-set x [cx 6]; set y [cy 4]
-set feedback_out [expr {$x-10.25}]
-set feedback_inv [expr {$x+10.25}]
-rect metal4 [expr {$x-10.5}] [expr {$y-0.6}] [expr {$x-8.2}] [expr {$y+0.6}]
-via via3 $feedback_out $y
-vwire metal3 $feedback_out $out_y $y 0.6
-rect metal4 [expr {$x+8.3}] [expr {$y-0.6}] [expr {$x+10.5}] [expr {$y+0.6}]
-via via3 $feedback_inv $y
-vwire metal3 $feedback_inv $inv_bus_y $y 0.6
-via via2 $feedback_inv $inv_bus_y
-
-# reference unit: top plate to vcm through the row gap below it
-set x [cx 7]
-set reference_vcm [expr {$x+10.25}]
-rect metal4 [expr {$x-0.5}] [expr {$y-10.05}] [expr {$x+0.5}] [expr {$y-7.5}]
-hwire metal4 [expr {$y-9.8}] [expr {$x-0.5}] [expr {$reference_vcm+0.2}] 0.5
-via via3 $reference_vcm [expr {$y-9.8}]
-vwire metal3 $reference_vcm $vcm_y [expr {$y-9.8}] 0.6
-via via3 $reference_vcm $vcm_y
+# feedback and reference units: top plates out through the row gap below them and down the column gaps
+# beside them, out on the left and vcm on the right
+set y [cy 4]
+foreach {c net_x drop_from} [list 6 [expr {[cx 6]-10.25}] $out_y 7 [expr {[cx 7]+10.25}] $vcm_y] {
+    set x [cx $c]
+    rect metal4 [expr {$x-0.5}] [expr {$y-10.05}] [expr {$x+0.5}] [expr {$y-7.5}]
+    hwire metal4 [expr {$y-9.8}] [expr {min($x,$net_x)-0.2}] [expr {max($x,$net_x)+0.2}] 0.5
+    via via3 $net_x [expr {$y-9.8}]
+    vwire metal3 $net_x $drop_from [expr {$y-9.8}] 0.6
+}
+via via3 [expr {[cx 7]+10.25}] $vcm_y
+set reference_vcm [expr {[cx 7]+10.25}]
+set feedback_out [expr {[cx 6]-10.25}]
 hwire metal4 $vcm_y 9.5 [expr {$reference_vcm+0.2}] 1.0
 
 # dummy ring to vss on metal3 down the gap between the network and the input pair, which crosses inv and noninv alike
@@ -511,7 +524,8 @@ via via3 $vss_spine 5.0
 vwire metal4 $vss_spine $vss_y 5.0 1.0
 
 # array buses to the pair
-vwire metal2 50.0 $inv_y $inv_bus_y 0.6
+set inv_drop [lindex $inv_strips 0]
+vwire metal2 $inv_drop $inv_y $inv_bus_y 0.6
 set noninv_drop 80.0
 via via1 [expr {$noninv_drop-0.7}] $noninv_bus_y
 hwire metal2 $noninv_bus_y [expr {$noninv_drop-0.9}] [expr {$noninv_drop+0.2}] 0.4
