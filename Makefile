@@ -71,6 +71,7 @@ MISMATCH_SEEDS := 30
 
 crossings: gmid cosim
 	$(MAKE) blocks CORNERS="$(CROSSINGS)" RECORD=crossings
+	@echo "# channel benches at the crossings, the LNA extracted and the other blocks schematic" | tee -a doc/records/crossings.txt
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    samples=0; [ $$bench = cmrr ] && samples=8; \
@@ -81,10 +82,10 @@ crossings: gmid cosim
 	  done; \
 	done | tee -a doc/records/crossings.txt; test $${PIPESTATUS[0]} -eq 0
 
-# mismatch over fixed seeds at the three corners: calibration, cmrr and the comparator's own offset
+# mismatch over fixed seeds at the three corners: calibration, cmrr, the comparator's own offset and the full-scale shift
 mismatch: gmid cosim
 	@mkdir -p doc/records
-	@{ echo "# $(MISMATCH_SEEDS) fixed seeds at each corner, schematic netlists, written by make mismatch"; \
+	@{ echo "# $(MISMATCH_SEEDS) fixed seeds at each corner, the LNA extracted and the other blocks schematic, written by make mismatch"; \
 	for corner in $(CORNERS); do \
 	  echo "\$$ signoff sim $(CONFIG) calibration --corner $$corner --samples $(MISMATCH_SEEDS)"; \
 	  $(SIGNOFF) sim $(CONFIG) calibration --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
@@ -97,6 +98,10 @@ mismatch: gmid cosim
 	  $(SIGNOFF) sim $(RECORDS) comparator_offset --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
 	  $(PYTHON) benches/records.py build/signoff/records.sim.comparator_offset/spec/comparator_offset \
 	    offset_mv:from=0 || { cat build/mismatch.log; exit 1; }; \
+	  echo "\$$ signoff sim $(CONFIG) fullscale --corner $$corner --samples $(MISMATCH_SEEDS)"; \
+	  $(SIGNOFF) sim $(CONFIG) fullscale --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
+	  $(PYTHON) benches/records.py build/signoff/kelsense.sim.fullscale/spec/fullscale \
+	    fullscale_shift_mv:from=0 || { cat build/mismatch.log; exit 1; }; \
 	done; } | tee doc/records/mismatch.txt; test $${PIPESTATUS[0]} -eq 0
 
 blocks:
