@@ -8,4 +8,6 @@ The dip comes from the feedback switch itself. While it is partly on, its resist
 
 A third way was worked out by hand and not simulated. A fixed resistor Rs in series with the feedback switch would hold the pole and zero below the loop's crossover at every level of the fall, so the margin would stay near the run loop's. The zero 1/(Rs Cf) must then lie a factor of 3 below the reset crossover with the feedback factor of 1/44, about 8.7 kHz at tt_1v80_27c, which needs Rs of at least 110 Mohm. The reset would then settle with Rs (Cin + Cf + Cp), about 2.4 ms, against the 16 cycles that calibration gives it, so this way is closed as well.
 
-The release itself is simulated in every calibration run, and the offset row is met at every corner. In that run at ss_1v70_0c (seed 0, schematic) reset_gate falls from 1.35 to 1.05 V, the band below 45 degrees, within about 0.15 us, and the LNA output shows only the supply spikes of the clock edges and no ringing. The row stability_release stays listed as missed.
+The release itself is simulated in every calibration run, and the offset row is met at every corner.
+
+Since the feedback network returns to a low-passed copy of out (see the note on the LNA output level under a full-scale tone), the reset runs through two switches with the copy's 2.5 pF between them, and the worst held level gives 8.3 degrees at tt_1v80_27c, 0.7 at ss_1v70_0c and 4.0 at ff_1v90_70c (stability bench, schematic). In the calibration run at ss_1v70_0c with the extracted LNA (seed 0) reset_gate falls from 1.35 to 1.05 V, the band below 45 degrees, in about 1 us, and the LNA output shows only the supply spikes of the clock edges, which decay within 10 ns, and no ringing. The row stability_release stays listed as missed.
