@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+# a python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 GMID_DEVICES := nfet_01v8 pfet_01v8
 GMID_PROCESSES := tt ss ff
 GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach p,$(GMID_PROCESSES),build/gmid/$(d)_$(p).csv))
@@ -118,13 +120,14 @@ blocks:
 	  done; \
 	done; } | tee doc/records/$(RECORD).txt; test $${PIPESTATUS[0]} -eq 0
 
-# datasheet curves from the typical corner
-plots: gmid cosim
+# datasheet curves from the typical corner, and the picture of the drawn LNA ($(PYTHON_EXE) has the klayout module)
+plots: gmid cosim layout
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt_1v80_27c --samples 0
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/plot.py build/gds/lna.gds doc/plots/lna_layout.png
 
 clean:
 	rm -rf build

@@ -43,7 +43,7 @@ def save(figure, out):
 
 def gain():
     figure, axes, out = spectrum_plot("ac", "gain_curve.txt", "gain", 1, "gain (dB)",
-                                      "gain, schematic, tt_1v80_27c (ac bench)", "gain.png", False)
+                                      "gain, LNA extracted, tt_1v80_27c (ac bench)", "gain.png", False)
     axes.axvspan(20, 5e3, color="0.92")
     axes.set_ylim(30, 50)
     save(figure, out)
@@ -51,7 +51,7 @@ def gain():
 
 def noise():
     figure, _, out = spectrum_plot("noise", "noise_spectrum.txt", "inoise_spectrum", 1e9, "input noise (nV/rtHz)",
-                                   "input-referred noise, schematic, tt_1v80_27c (noise bench)", "noise.png", True)
+                                   "input-referred noise, LNA extracted, tt_1v80_27c (noise bench)", "noise.png", True)
     save(figure, out)
 
 
@@ -65,7 +65,7 @@ def calibration():
     axes.set_ylim(-60, 60)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vout - vmid (mV)")
-    axes.set_title("calibration, schematic, tt_1v80_27c (calibration bench)", fontsize=9)
+    axes.set_title("calibration, LNA extracted, tt_1v80_27c (calibration bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     save(figure, "calibration.png")
 
