@@ -150,8 +150,8 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC4
      - A 4 mV tone at 200 Hz moves the mean of vout by -236 mV at ff_1v90_70c, +147 mV at tt_1v80_27c and +243 mV at ss_1v70_0c. The diffusions on the inverting input are forward-biased by the output swing inside the output's well, and the pseudo-resistors conduct unequally on the two half-cycles.
      - breaks the output level after calibration
-     - Met on the schematic without mismatch, +7.0, +6.3 and +12.4 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. Three mismatch samples at ff_1v90_70c reach 19.1 mV. The change lowers the margin while the reset switches open (FC6) and leaves the stability figure unmeasured at ff_1v90_70c (see the failure note on the LNA output level under a full-scale tone).
-     - fullscale (fullscale_shift_mv, own row fullscale_shift)
+     - Met on the schematic without mismatch, +7.0, +6.3 and +12.4 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. Missed with the LNA drawn, +93, +100 and +147 mV, because the 126 fF of the pair's well to its deep n-well unbalances the pair; a deep n-well driven from a follower of the pair's middle node would mend it and is not drawn. Listed (see the failure note on the LNA output level under a full-scale tone).
+     - fullscale (fullscale_shift_mv, own row fullscale_shift, listed); make mismatch (30 seeds)
    * - FC5
      - Drawn, the output's isolated p-well is the base of a vertical NPN with the n+ diffusions on the inverting input as emitters and the deep n-well at vdd as collector. Capacitance-only extraction leaves it out.
      - adds to FC4 in silicon
@@ -160,7 +160,7 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.
      - unstable release, own row stability_release
-     - Not fixed. Opening the compensation switch after the feedback switch still leaves 19 degrees. The partly conducting feedback switch puts a pole and a zero 45 times apart into the loop (see the failure note on the phase margin while the reset switch opens).
+     - Not fixed. Opening the compensation switch after the feedback switch still leaves 19 degrees, and a series resistor that would keep the pole and zero below the crossover would slow the reset to milliseconds. The partly conducting feedback switch puts a pole and a zero 45 times apart into the loop. With the present network the worst held level gives 8.3, 0.7 and 4.0 degrees. The release transient of the calibration bench shows no ringing (see the failure note on the phase margin while the reset switch opens). Listed.
      - stability (pm_release_deg, one value for each held level of reset_gate), own row stability_release
 
 Common-mode rejection at 50 Hz

@@ -43,3 +43,9 @@ Most of the remaining shift comes from the gate bias of the low-pass pair. The f
 Putting the pair and its bias into the network changed three other results. The capacitor at settled loads the amplifier through the reset switches, so the reset margin falls from 79 to 59 degrees at tt_1v80_27c, and the margin while reset_gate falls (FC6) drops from 18 to 8 degrees at tt_1v80_27c and from 8 to 0.1 degrees at ss_1v70_0c. At ff_1v90_70c the stability testbench gives no figure, because the loop of the vcm buffer in run shows -117 degrees at 10 Hz against -87 degrees with the earlier network, and the measurement refuses any loop beyond 90 degrees at its lowest frequency. The buffer's margin at its crossover is 88.8 degrees in both cases. The extra lag at 10 Hz comes from the second-order high-pass of the LNA, seen by the buffer through stage 2's resistors.
 
 The leakage of the middle and settled wells to the deep n-well is not in these runs. In a small test deck the kit's parasitic p-well to deep n-well diode left about 60 pA unaccounted for at middle in the operating point, so the diode was left out and that leakage is still to be sized. The vertical NPN of each diffusion (FC5) is not simulated either.
+
+## The drawn network
+
+With the LNA drawn and extracted (second layout pass) the shift is +93 mV at tt_1v80_27c, +100 mV at ss_1v70_0c and +147 mV at ff_1v90_70c without mismatch, and over 30 seeds the worst is 123, 135 and 186 mV (doc/records/mismatch.txt). The cause is the capacitance of the middle well to its deep n-well at vdd, 126 fF in the extraction. The pair's two halves have about 2.4e9 ohm each, so at 200 Hz that capacitance holds middle back from the centre of out and settled, and the halves no longer carry equal and opposite currents. Adding 126 fF from middle to vdd in the schematic moves the shift at tt_1v80_27c from +7 to +71 mV, which confirms it.
+
+The remedy is to drive the deep n-well under the middle well from a follower of middle (the pfet follower's node lp_feed already follows it), so that the well junction sees no signal, with enough current in the follower to carry the deep n-well's own capacitance to the substrate at 5 kHz. A smaller well helps in proportion. Neither is done, and fullscale_shift stays listed as missed. The earlier concern about well leakage is not borne out by the kit's model: its p-well to deep n-well diode reverse-biased by 1.4 V at ff_1v90_70c conducts less than 1e-18 A in 100 um2 once gmin is lowered to 1e-18 S.
