@@ -1,0 +1,44 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import results  # noqa: E402
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def write_table(root, name, body):
+    folder = root / name / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(HEADER + body)
+
+
+def test_rows_get_their_name_and_netlist(tmp_path):
+    write_table(tmp_path, "kelsense",
+                "| Gain from 20 Hz to 5 kHz | at least 45, at most 47 | 45.9 | dB | ss_1v70_0c | 45.9 | 46.1 | met |\n"
+                "| Phase margin of every feedback amplifier in normal operation | at least 45 | 88 | deg "
+                "| ff_1v90_70c | 88 | 93 | met |\n")
+    lines = results.table("signoff/kelsense.toml", tmp_path)
+    assert lines[0].startswith("| Gain from 20 Hz to 5 kHz (gain) |")
+    assert "| LNA extracted, other blocks schematic | met |" in lines[0]
+    assert "| schematic | met |" in lines[1]
+
+
+def test_an_unknown_row_fails(tmp_path):
+    write_table(tmp_path, "kelsense", "| Something else | at least 1 | 2 | V | tt | 2 | 2 | met |\n")
+    with pytest.raises(results.ResultsError, match="no row"):
+        results.table("signoff/kelsense.toml", tmp_path)
+
+
+def test_a_garbled_line_fails(tmp_path):
+    write_table(tmp_path, "kelsense", "| Gain from 20 Hz to 5 kHz | 45.9 | met |\n")
+    with pytest.raises(results.ResultsError, match="cells"):
+        results.table("signoff/kelsense.toml", tmp_path)
+
+
+def test_a_missing_report_fails(tmp_path, capsys):
+    assert results.main(["results.py", str(tmp_path)]) == 1
+    assert "no report table" in capsys.readouterr().err
