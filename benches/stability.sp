@@ -1,13 +1,13 @@
 kelsense stability: loop gain of every feedback amplifier by tian's double injection, in run and in calibration
 .include ../ip/kelsense.sp
-.param reset_state=0
+.param reset_state=0 r_electrode=10k
 
 * supply and electrodes
 vsupply supply 0 {vdd}
 rsupply supply vdd 2
 velectrode electrode 0 {vdd/2}
-relectrode_p electrode inp 10k
-relectrode_n electrode inn 10k
+relectrode_p electrode inp {r_electrode}
+relectrode_n electrode inn {r_electrode}
 
 * adc reference and load
 vreference_mid reference_mid 0 {vdd/2}

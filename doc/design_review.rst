@@ -131,7 +131,7 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - The 8 cycles between cal_short and cal_reset leave 1.4 % of a 50 mV electrode offset on Cin at 100 kohm electrodes, about 140 mV at vout.
      - offset in use with unprepared skin
      - The largest electrode impedance is 100 kohm. cal_fsm waits 20 cycles, 9.8 time constants of 100 kohm and 20.5 pF, and calibration still ends within 110 us.
-     - own row offset_100k (calibration with 100 kohm electrodes at every corner)
+     - own rows offset_100k (calibration) and stability_reset_100k (stability), with 100 kohm electrodes at every corner
 
 Full-scale signals and the reset release
 ----------------------------------------
