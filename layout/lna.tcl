@@ -835,10 +835,10 @@ vwire metal1 $xr [expr {$yr+0.22}] [expr {$out_in_y+0.115}] 0.23
 rect metal1 [expr {$xr-1.95}] [expr {$yr-0.115}] [expr {$xr-1.3}] [expr {$yr+0.115}]
 rect metal1 [expr {$xr+1.21}] [expr {$yr-0.15}] [expr {$xr+1.55}] [expr {$yr+0.15}]
 via via1 [expr {$xr-1.8}] $yr
-hwire metal2 $yr [expr {$xr-1.8}] -38.6 0.32
-vwire metal2 -38.6 95.5 $yr 0.32
-# feed on metal2 below the settled capacitor's bottom plate, which shields it from the top plate
-hwire metal2 95.5 [expr {[net_v reset_gate]-0.2}] -38.6 0.4
+set reset_drop -39.0
+hwire metal2 $yr [expr {$xr-1.8}] $reset_drop 0.32
+vwire metal2 $reset_drop 95.5 $yr 0.32
+hwire metal2 95.5 [expr {[net_v reset_gate]-0.2}] $reset_drop 0.4
 via via2 [net_v reset_gate] 95.5
 lappend reach(reset_gate) 95.5
 
@@ -849,6 +849,9 @@ vwire metal2 $settled_x $fb_net $settled_y 0.32
 stack $settled_x 99.5 2 4
 set settled_cap [device cap_mim_m3_1 w 35 l 35]
 place settled_cap $settled_cap -58.0 115.5 180
+# the bottom plate (vss) grows on metal3 over the reset_gate feed and drop, which shields them from settled
+rect metal3 -77.3 95.0 -39.57 98.0
+rect metal3 -39.8 95.0 -38.3 [expr {$yr+0.8}]
 hwire metal4 99.5 -40.2 [expr {$settled_x+0.9}] 0.6
 vwire metal4 -40.1 99.5 101.0 0.4
 link4 vss -76.0 110.0
