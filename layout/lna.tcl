@@ -713,12 +713,15 @@ foreach {y s input input_y} [list $fb_y 1 inv $inv_y $ref_y -1 noninv $noninv_y]
         vwire metal2 $x $pg_line [expr {$y-0.525*$s}] 0.32
     }
     hwire metal2 $pg_line $pg_x -13.0 0.4
-    # reset_gate straight out of the well to a metal3 trunk east of it
+    # reset_gate out of the well to a metal3 trunk east of it
     set gate [expr {$input eq "inv" ? $y-0.6 : $y+0.75}]
+    # up to metal3 at once, on the side away from the outer strap, so that little of it lies over the well
+    set lift [expr {$gate-0.7*$s}]
     via via1 -3.0 $gate
-    hwire metal2 $gate -3.0 $reset_trunk 0.4
-    via via2 $reset_trunk $gate
-    lappend trunk_ends $gate
+    vwire metal2 -3.0 $gate $lift 0.4
+    via via2 -3.0 $lift
+    hwire metal3 $lift -3.0 [expr {$reset_trunk+0.2}] 0.4
+    lappend trunk_ends $lift
 }
 vwire metal2 $pg_x [expr {$ref_y+2.5}] [expr {$fb_y-2.5}] 0.4
 link pseudo_gate $pg_x 65.0
