@@ -681,7 +681,8 @@ set fb_ring [isolated_well -54.5 [expr {$fb_y-3.5}] -0.5 [expr {$fb_y+3.5}]]
 set ref_ring [isolated_well -54.5 [expr {$ref_y-3.5}] -0.5 [expr {$ref_y+3.5}]]
 place ps_fb_a $pseudo -42.0 $fb_y
 place ps_fb_b $pseudo -18.0 $fb_y
-place reset_fb $feedback_switch -3.0 $fb_y
+# without its top contact the cell is centred 0.155 um higher, so it is placed that much lower
+place reset_fb $feedback_switch -3.0 [expr {$fb_y-0.155}]
 place ps_ref_a $pseudo -42.0 $ref_y
 place ps_ref_b $pseudo -18.0 $ref_y
 place reset_ref $reference_switch -3.0 $ref_y
