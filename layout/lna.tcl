@@ -664,9 +664,7 @@ proc isolated_well {x1 y1 x2 y2 {holes {}}} {
     return [list [expr {$d1+0.75}] [expr {$e1+0.75}] [expr {$d2-0.75}] [expr {$e2-0.75}]]
 }
 set pseudo [device nfet_01v8 w 0.5 l 20 nf 1 guard 1]
-# the reset switches keep only the gate contact they use, because every other piece of reset_gate in a well couples to it
-set feedback_switch [device nfet_01v8 w 0.42 l 0.15 nf 1 guard 1 topc 0]
-set reference_switch [device nfet_01v8 w 0.75 l 0.15 nf 1 guard 1 botc 0]
+set reference_switch [device nfet_01v8 w 0.75 l 0.15 nf 1 guard 1]
 
 # pseudo-resistors of both sides, mirror images about the input pair's axis
 # inv side in a well at settled: settled - ps_fb_a - ps_fb - ps_fb_b - inv, and the reset switch inv - settled
@@ -674,15 +672,12 @@ set reference_switch [device nfet_01v8 w 0.75 l 0.15 nf 1 guard 1 botc 0]
 set fb_y 85.5
 set ref_y 44.5
 set pg_x -57.0
-set reset_trunk 3.0
-set reset_axis 60.0
-set trunk_ends {}
+set reset_west -60.0
 set fb_ring [isolated_well -54.5 [expr {$fb_y-3.5}] -0.5 [expr {$fb_y+3.5}]]
 set ref_ring [isolated_well -54.5 [expr {$ref_y-3.5}] -0.5 [expr {$ref_y+3.5}]]
 place ps_fb_a $pseudo -42.0 $fb_y
 place ps_fb_b $pseudo -18.0 $fb_y
-# without its top contact the cell is centred 0.155 um higher, so it is placed that much lower
-place reset_fb $feedback_switch -3.0 [expr {$fb_y-0.155}]
+place reset_fb $switch -3.0 $fb_y
 place ps_ref_a $pseudo -42.0 $ref_y
 place ps_ref_b $pseudo -18.0 $ref_y
 place reset_ref $reference_switch -3.0 $ref_y
@@ -714,24 +709,22 @@ foreach {y s input input_y} [list $fb_y 1 inv $inv_y $ref_y -1 noninv $noninv_y]
         vwire metal2 $x $pg_line [expr {$y-0.525*$s}] 0.32
     }
     hwire metal2 $pg_line $pg_x -13.0 0.4
-    # reset_gate out of the well to a metal3 trunk east of it
+    # reset_gate from the west on metal3, beyond the outer strap
     set gate [expr {$input eq "inv" ? $y-0.6 : $y+0.75}]
-    # up to metal3 at once, on the side away from the outer strap, so that little of it lies over the well
-    set lift [expr {$gate-0.7*$s}]
+    set unused [expr {$input eq "inv" ? $y+0.37 : $y-0.765}]
+    rect metal1 -3.2 $unused -2.8 [expr {$unused+0.23}]
     via via1 -3.0 $gate
-    vwire metal2 -3.0 $gate $lift 0.4
-    via via2 -3.0 $lift
-    hwire metal3 $lift -3.0 [expr {$reset_trunk+0.2}] 0.4
-    lappend trunk_ends $lift
+    hwire metal2 $gate -3.0 1.0 0.4
+    set reset_line [expr {$y+5.7*$s}]
+    vwire metal2 1.0 $gate $reset_line 0.4
+    via via2 1.0 $reset_line
+    hwire metal3 $reset_line $reset_west 1.0 0.4
+    via via2 $reset_west $reset_line
 }
 vwire metal2 $pg_x [expr {$ref_y+2.5}] [expr {$fb_y-2.5}] 0.4
 link pseudo_gate $pg_x 65.0
-
-# the reset_gate trunk crosses inv and noninv once each, and its feed runs along the pair axis between the wells
-set trunk_ends [lsort -real $trunk_ends]
-vwire metal3 $reset_trunk [lindex $trunk_ends 0] [lindex $trunk_ends end] 0.4
-via via3 $reset_trunk $reset_axis
-link4 reset_gate [expr {$reset_trunk+0.2}] $reset_axis
+vwire metal2 $reset_west [expr {$ref_y-5.7}] [expr {$fb_y+5.7}] 0.4
+link reset_gate $reset_west 63.0
 set fb_net [expr {$fb_y+2.5}]
 set ref_net [expr {$ref_y-2.5}]
 
@@ -839,12 +832,9 @@ vwire metal1 $xr [expr {$yr+0.22}] [expr {$out_in_y+0.115}] 0.23
 rect metal1 [expr {$xr-1.95}] [expr {$yr-0.115}] [expr {$xr-1.3}] [expr {$yr+0.115}]
 rect metal1 [expr {$xr+1.21}] [expr {$yr-0.15}] [expr {$xr+1.55}] [expr {$yr+0.15}]
 via via1 [expr {$xr-1.8}] $yr
-set reset_drop -39.0
-hwire metal2 $yr [expr {$xr-1.8}] $reset_drop 0.32
-vwire metal2 $reset_drop 95.5 $yr 0.32
-hwire metal2 95.5 [expr {[net_v reset_gate]-0.2}] $reset_drop 0.4
-via via2 [net_v reset_gate] 95.5
-lappend reach(reset_gate) 95.5
+hwire metal2 $yr [expr {$xr-1.8}] -38.6 0.32
+vwire metal2 -38.6 95.5 $yr 0.32
+link reset_gate -38.6 95.5
 
 # settled down to the inv-side strap and west to its capacitor
 set settled_x [expr {$xm-12.5}]
@@ -853,9 +843,6 @@ vwire metal2 $settled_x $fb_net $settled_y 0.32
 stack $settled_x 99.5 2 4
 set settled_cap [device cap_mim_m3_1 w 35 l 35]
 place settled_cap $settled_cap -58.0 115.5 180
-# the bottom plate (vss) grows on metal3 over the reset_gate feed and drop, which shields them from settled
-rect metal3 -77.3 95.0 -39.57 98.0
-rect metal3 -39.8 95.0 -38.3 [expr {$yr+0.8}]
 hwire metal4 99.5 -40.2 [expr {$settled_x+0.9}] 0.6
 vwire metal4 -40.1 99.5 101.0 0.4
 link4 vss -76.0 110.0

@@ -43,3 +43,5 @@ The calibration testbench (`signoff sim signoff/kelsense.toml calibration --samp
 The coupling onto settled is therefore not what shifts the output, and the fault is still open. The shift is large with the 10 kohm electrodes of the bench and small with 100 kohm electrodes, so the path that carries the charge should be looked for at the inputs rather than at settled.
 
 Two further runs of the calibration deck at tt_1v80_27c with the second-pass extraction and seed 0 narrow it down. With the supply disturbance removed (no clock spikes, no timer step) the error 20 us after release is -6.2 mV, and with the electrodes' 50 mV offset removed it stays at -16.3 mV. So about 10 mV comes from supply disturbance reaching the LNA while the reset opens, through the parasitics that the extraction adds (the middle and settled wells see vdd through 126 fF and 55 fF), and about 10 mV from the extracted network itself. The settled operating point is +2.8 mV in every case, so the error is charge on Cf that decays with Rps Cf, and the offset row, which holds the worse of the two, stays met (worst 19.7 mV over 30 seeds at tt_1v80_27c, doc/records/mismatch.txt). The path is not found yet. It stays open, without a row of its own, because the offset row already carries it.
+
+The reroute was taken back. With it the calibration run at ff_1v90_70c, seed 2, ended with an error of -26.4 mV 20 us after release (the offset row fails at 20 mV), against -5.1 mV with the second-pass layout, so the coupling it removed had been partly cancelling the unknown path. The layout script is the second pass again, and the unknown path stays open.
