@@ -151,12 +151,12 @@ def noise_shares(path, groups):
         raise MeasureError(f"{path}: no inoise_total")
     if not contributions:
         raise MeasureError(f"{path}: no device contributions")
-    shares = {group: 0.0 for group in groups}
-    shares["other"] = 0.0
+    # a group whose devices carry other names (an extracted cell's are numbered) is left out, not given 0
+    shares = {"other": 0.0}
     for device, value in contributions.items():
         for group, prefix in groups.items():
             if prefix in device:
-                shares[group] += value ** 2
+                shares[group] = shares.get(group, 0.0) + value ** 2
                 break
         else:
             shares["other"] += value ** 2

@@ -56,7 +56,7 @@ def table(config, report_root):
         if cells[0] not in rows:
             raise ResultsError(f"{path}:{number}: no row of {config} is about '{cells[0]}'")
         row, bench = rows[cells[0]]
-        cells.insert(7, netlist(config, bench))
+        cells.insert(7, netlist(config, bench) if cells[2] else "")
         lines.append("| " + " | ".join([f"{cells[0]} ({row})"] + cells[1:]) + " |")
     return lines
 

@@ -166,6 +166,12 @@ def test_noise_shares_by_group():
     assert shares["other"] == pytest.approx(0.0, abs=2e-7)
 
 
+def test_noise_shares_leave_out_a_group_with_no_device():
+    shares, _ = measure.noise_shares(CASES / "noise_summary.txt", {"pseudo": "xn_ps_", "absent": "xnothing"})
+    assert "absent" not in shares
+    assert shares["pseudo"] == pytest.approx(3e-6)
+
+
 def test_noise_shares_that_miss_the_total_fail(tmp_path):
     path = tmp_path / "short.txt"
     text = (CASES / "noise_summary.txt").read_text().replace("inoise_total = 5e-06", "inoise_total = 9e-06")

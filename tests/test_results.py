@@ -42,3 +42,8 @@ def test_a_garbled_line_fails(tmp_path):
 def test_a_missing_report_fails(tmp_path, capsys):
     assert results.main(["results.py", str(tmp_path)]) == 1
     assert "no report table" in capsys.readouterr().err
+
+
+def test_a_row_without_a_figure_names_no_netlist(tmp_path):
+    write_table(tmp_path, "kelsense", "| Model integrated noise against the transistors | at most 15 |  | % |  |  |  | not measured |\n")
+    assert results.table("signoff/kelsense.toml", tmp_path)[0].endswith("|  | not measured |")
