@@ -205,3 +205,10 @@ The capacitors do not limit the CMRR. At ff_1v90_70c the systematic term sets th
 On the extracted LNA the parasitic capacitance of inv against noninv adds to this. The first layout had 22 fF more on inv than on noninv, which alone gave 57 dB at tt_1v80_27c without mismatch. The second layout draws the two inputs as mirror images (see the table of its parasitics in the README).
 
 The remedy by sizing is a cascoded tail for the LNA amplifier, which raises its common-mode rejection by the cascode's gain. It has not been designed, because it must fit the pair's headroom at ss_1v70_0c (about 0.38 V for the tail). cmrr_50 stays a listed miss.
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` ran every channel bench once at ss devices with 1.9 V and 0 C, ff devices with 1.7 V and 70 C, and ss and ff devices with the passives of the other extreme, with the LNA extracted (doc/records/crossings.txt). No block stopped working and no row was missed there apart from stability_release and the stretch row cmrr_50, which are listed. The offset after calibration with 10 kohm electrodes and no mismatch is 15.9 mV at ss_1v90_0c and 17.2 mV at ff_1v70_70c, the largest of the record; like the corners' offsets it comes from the charge that the extracted LNA keeps after release (see the failure note on the reset line's coupling), and it is not a row of its own because the crossings are not sign-off corners.
+
+``make mismatch`` ran calibration, cmrr, the comparator's offset and the full-scale shift over 30 seeds at each corner (doc/records/mismatch.txt). Every seed meets the offset row, with 19.7 mV at worst, and the comparator's offset sigma (0.8 to 0.9 mV) is about a third of half a trim step at vout.
