@@ -96,9 +96,9 @@ def phase_margin(frequency, loop):
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     log_frequency = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
     crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-    # the lag at the crossing, counted in (-360, 0]: a loop whose phase turns a whole circle below its
-    # crossing (local loops at a few hertz) must not read 360 degrees of extra margin
-    lag = crossing_phase - 360 * math.ceil(crossing_phase / 360)
+    # whole turns of lead gathered below the crossing (local loops at a few hertz) are taken off, so they
+    # cannot read as extra margin; a lag beyond a turn is kept, so an unstable loop still reads negative
+    lag = crossing_phase - 360 * max(0, math.ceil(crossing_phase / 360))
     return 180 + lag, 10 ** log_frequency
 
 

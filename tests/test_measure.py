@@ -88,6 +88,15 @@ def test_phase_margin_of_an_unstable_loop_is_negative():
     assert margin < -5
 
 
+def test_phase_margin_keeps_a_lag_beyond_a_whole_turn():
+    frequency = np.logspace(0, 8, 1601)
+    # a magnitude that falls through 0 dB at 1 kHz while the phase has lagged by 400 degrees there
+    magnitude = 1e3 / frequency
+    phase = -np.radians(400) * np.log10(frequency) / 3
+    margin, _ = measure.phase_margin(frequency, magnitude * np.exp(1j * phase))
+    assert margin == pytest.approx(-220, abs=1)
+
+
 def test_phase_margin_refuses_positive_feedback():
     frequency = np.logspace(0, 8, 801)
     with pytest.raises(MeasureError, match="negative feedback"):
