@@ -62,6 +62,8 @@ Every row of the specification that has its part is met: gain, noise and psrr_1k
 
 layout/lna.tcl draws the cell lna (the amplifier and its network) with the kit's device generators in Magic, placing and wiring by coordinates, and `make layout` writes build/gds/lna.gds. The input pair is 24 units of two 25/1 um fingers in ABBA order with dummies and a guard ring in its own well, the mirror load is matched the same way, and the 82 capacitor units sit in one array mirrored about its centre with a ring of dummies. The two amplifier inputs are drawn as mirror images, because a difference of their parasitic capacitance turns the common mode into signal: in the extraction inv and noninv carry 323.9 and 324.6 fF to vss, 933.7 and 934.2 fF from their input capacitors, and 28.4 and 29.0 fF across the feedback and reference units (`signoff extract signoff/lna.toml lna`). signoff/lna.toml holds DRC, LVS and the LNA's own closed-loop gain at 1 kHz with its real bias and load, and its layout fault leaves one input unit out of the array.
 
+The figures below are lna.toml's, from the same CI run.
+
 | Figure | Value |
 |---|---|
 | lna.area_um2 | 140,986 um2 (about 460 by 306 um) |
