@@ -58,7 +58,7 @@ From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/k
 | start-up switch current against the diode branch | startup | about 1e-17 | below 1e-19 | 1.2e-14 | at most 0.01 (own row) |
 | LNA alone, closed-loop gain at 1 kHz (dB) | lna_gain | 31.97 | 31.97 | 31.96 | 31.5 to 32.5 (own row, lna.toml) |
 
-The trim DAC's step at vout is 4.56, 4.18 and 5.18 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, its reach from mid-code -73/+68, -67/+63 and -83/+78 mV, and its half step 2.42, 2.22 and 2.74 mV (make blocks, trim_reach, doc/records/blocks.txt, recorded on the first cut; those blocks are unchanged since, apart from the bias start-up). Stage 2 settles an 8-step change of the trim code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (stage2_step), against the 14 cycles that the search allows. The comparator decides 1 mV of alternating sign correctly within 16 ns (comparator_decision).
+The trim DAC's step at vout is 4.56, 4.18 and 5.18 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, its reach from mid-code -73/+68, -67/+63 and -83/+78 mV, and its half step 2.42, 2.22 and 2.74 mV (make blocks, trim_reach, schematic block benches, doc/records/blocks.txt, recorded on the first cut; those blocks are unchanged since, apart from the bias start-up). Stage 2 settles an 8-step change of the trim code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (stage2_step, same record), against the 14 cycles that the search allows. The comparator decides 1 mV of alternating sign correctly within 16 ns (comparator_decision, same record).
 
 ## Crossings of the ranges
 
