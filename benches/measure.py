@@ -228,12 +228,40 @@ def report_calibration(folder):
     return {"offset_mv": worst(values)}
 
 
+def kick_residual(time_quiet, quiet, time_kick, kicked, kick_start, settle_start):
+    """Largest difference between a kicked and a quiet run after settle_start, as a share of its peak."""
+    for time in (time_quiet, time_kick):
+        if len(time) < 2 or np.any(np.diff(time) < 0):
+            raise MeasureError("time must rise")
+    if not kick_start < settle_start < min(time_quiet[-1], time_kick[-1]):
+        raise MeasureError("the runs end before the settling window")
+    grid = time_kick[time_kick >= kick_start]
+    difference = kicked[time_kick >= kick_start] - np.interp(grid, time_quiet, quiet)
+    peak = np.max(np.abs(difference[grid < settle_start]))
+    if peak <= 0:
+        raise MeasureError("the kick moved nothing")
+    return float(np.max(np.abs(difference[grid >= settle_start])) / peak)
+
+
+def report_vcm_settling(folder):
+    quiet_names, quiet_data = read_table(folder / "vcm_quiet.txt")
+    kick_names, kick_data = read_table(folder / "vcm_kick.txt")
+    figures = {}
+    for name, node in (("residual_pct", "v(vcm)"), ("vout_residual_pct", "v(vout)")):
+        share = kick_residual(column(quiet_names, quiet_data, quiet_names[0]), column(quiet_names, quiet_data, node),
+                              column(kick_names, kick_data, kick_names[0]), column(kick_names, kick_data, node),
+                              1.0, 3.0)
+        figures[name] = 100 * share
+    return figures
+
+
 REPORTS = {
     "noise": report_noise,
     "stability": report_stability,
     "startup": report_startup,
     "channel": report_channel,
     "calibration": report_calibration,
+    "vcm_settling": report_vcm_settling,
 }
 
 

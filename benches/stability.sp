@@ -97,12 +97,12 @@ foreach state run calibration
     end
 
     alter @vprobe_{$loop}[acmag]=1
-    ac dec 40 0.01 100meg
+    ac dec 40 1e-7 100meg
     let loop_voltage = -v({$loop}_amp)/v({$load})
     set voltage_plot = $curplot
     alter @vprobe_{$loop}[acmag]=0
     alter @iprobe_{$loop}[acmag]=1
-    ac dec 40 0.01 100meg
+    ac dec 40 1e-7 100meg
     alter @iprobe_{$loop}[acmag]=0
     let loop_current = (1 - i(vprobe_{$loop}))/i(vprobe_{$loop})
     let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
@@ -127,12 +127,12 @@ foreach level 1900 1800 1700 1600 1500 1400 1350 1300 1250 1200 1150 1100 1050 1
   alter vreset_gate_hold = $&gate_level
   op
   alter @vprobe_lna[acmag]=1
-  ac dec 40 0.01 100meg
+  ac dec 40 1e-7 100meg
   let loop_voltage = -v(lna_amp)/v(lna_out)
   set voltage_plot = $curplot
   alter @vprobe_lna[acmag]=0
   alter @iprobe_lna[acmag]=1
-  ac dec 40 0.01 100meg
+  ac dec 40 1e-7 100meg
   alter @iprobe_lna[acmag]=0
   let loop_current = (1 - i(vprobe_lna))/i(vprobe_lna)
   let loop_gain = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)

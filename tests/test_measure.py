@@ -233,3 +233,46 @@ def test_report_stability_refuses_an_unknown_state(monkeypatch, tmp_path, capsys
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "stability"]) == 1
     assert "unknown loop state idle" in capsys.readouterr().err
+
+
+def kick_runs(decay, growth=0.0):
+    time_quiet = uneven_time(12.0, 6000, seed=5)
+    time_kick = uneven_time(12.0, 7000, seed=6)
+    drift = lambda t: 0.5 + 1e-4 * t  # noqa: E731
+    after = np.clip(time_kick - 1.0, 0, None)
+    kicked = drift(time_kick) + (time_kick >= 1.0) * 1e-4 * np.exp(-after / decay + growth * after)
+    return time_quiet, drift(time_quiet), time_kick, kicked
+
+
+def test_kick_residual_of_a_known_decay():
+    share = measure.kick_residual(*kick_runs(decay=1.0), 1.0, 3.0)
+    assert share == pytest.approx(math.exp(-2.0), rel=0.02)
+
+
+def test_kick_residual_of_a_growing_mode_exceeds_one():
+    share = measure.kick_residual(*kick_runs(decay=1.0, growth=1.5), 1.0, 3.0)
+    assert share > 1
+
+
+def test_kick_residual_is_a_magnitude_for_either_sign():
+    time_quiet, quiet, time_kick, kicked = kick_runs(decay=1.0)
+    flipped = 2 * np.interp(time_kick, time_quiet, quiet) - kicked
+    assert measure.kick_residual(time_quiet, quiet, time_kick, flipped, 1.0, 3.0) == pytest.approx(
+        measure.kick_residual(time_quiet, quiet, time_kick, kicked, 1.0, 3.0), rel=1e-6)
+
+
+def test_kick_residual_without_a_kick_fails():
+    time_quiet, quiet, time_kick, _ = kick_runs(decay=1.0)
+    with pytest.raises(MeasureError, match="moved nothing"):
+        measure.kick_residual(time_quiet, quiet, time_kick, np.interp(time_kick, time_quiet, quiet), 1.0, 3.0)
+
+
+def test_kick_residual_of_a_short_run_fails():
+    time_quiet, quiet, time_kick, kicked = kick_runs(decay=1.0)
+    with pytest.raises(MeasureError, match="settling window"):
+        measure.kick_residual(time_quiet, quiet, time_kick, kicked, 1.0, 20.0)
+
+
+def test_vcm_settling_report_without_its_files_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no data file"):
+        measure.report_vcm_settling(tmp_path)
