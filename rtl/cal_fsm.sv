@@ -59,7 +59,8 @@ module cal_fsm #(
             cal_search    <= 1'b0;
             cal_done      <= 1'b0;
         end else begin
-            if (state inside {INIT, SETTLE, OPEN_SHORT, OPEN_RESET}) begin
+            if (state == INIT || state == SETTLE || state == OPEN_SHORT
+                    || state == OPEN_RESET) begin
                 count <= wait_done ? 5'd0 : count + 5'd1;
             end
 
