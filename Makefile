@@ -131,3 +131,8 @@ plots: gmid cosim layout
 
 clean:
 	rm -rf build
+
+# calibration logic bench and reset test, as the logic bench of signoff runs them
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic
