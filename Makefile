@@ -131,3 +131,9 @@ plots: gmid cosim layout
 
 clean:
 	rm -rf build
+
+# cal_fsm through the stock OpenROAD flow, outside sign-off
+.PHONY: flow
+flow:
+	@mkdir -p build/flow
+	$(PYTHON) flow/run.py --out build/flow
