@@ -136,3 +136,9 @@ clean:
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py --folder build/logic
+
+# cal_fsm through the stock OpenROAD flow, outside sign-off
+.PHONY: flow
+flow:
+	@mkdir -p build/flow
+	$(PYTHON) flow/run.py --out build/flow
