@@ -87,7 +87,34 @@ def record(bench_folder, requests):
             mean, sigma, worst, seed = summary({seed: figures[name] for seed, figures in seeds.items()}, mode or "max")
             lines.append(f"{corner} {name}: seeds {len(seeds)}, mean {mean:.4g}, sigma {sigma:.4g}, "
                          f"worst {worst:.4g} at seed {seed}")
+            values = " ".join(f"{seeds[number][name]:.4g}" for number in sorted(seeds))
+            lines.append(f"{corner} {name} by seed: {values}")
     return lines
+
+
+BY_SEED = re.compile(r"^(\S+) ([a-z_0-9]+) by seed: (.+)$")
+
+
+def values_by_seed(path, name):
+    """{corner: [values in seed order]} of one figure from a record written by record()."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no record {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = BY_SEED.match(line)
+        if not match or match.group(2) != name:
+            continue
+        try:
+            values = [float(field) for field in match.group(3).split()]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: unreadable value") from None
+        if match.group(1) in found:
+            raise RecordError(f"{path}:{number}: {name} at {match.group(1)} recorded twice")
+        found[match.group(1)] = values
+    if not found:
+        raise RecordError(f"{path}: no values of {name} by seed")
+    return found
 
 
 def main(argv):

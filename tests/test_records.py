@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from records import RecordError, record, summary, worst_seed  # noqa: E402
+from records import RecordError, record, summary, values_by_seed, worst_seed  # noqa: E402
 
 
 def write_runs(root, corner, figures_by_seed, log="run.log"):
@@ -48,7 +48,9 @@ def test_record_reads_run_and_post_logs(tmp_path):
         (folder / "post.log").write_text(f"offset_mv = {offset}\n")
     lines = record(tmp_path, ["code:from=16", "offset_mv:max"])
     assert lines[0].startswith("tt_1v80_27c code: seeds 2, mean 16.5") and lines[0].endswith("worst 18 at seed 2")
-    assert "sigma 1.414" in lines[1] and lines[1].endswith("worst 5 at seed 2")
+    assert lines[1] == "tt_1v80_27c code by seed: 15 18"
+    assert "sigma 1.414" in lines[2] and lines[2].endswith("worst 5 at seed 2")
+    assert lines[3] == "tt_1v80_27c offset_mv by seed: 3 5"
 
 
 def test_a_run_without_the_figure_fails(tmp_path):
@@ -79,3 +81,22 @@ def test_one_seed_has_no_sigma():
     with pytest.raises(RecordError, match="two seeds"):
         summary({1: 1.0}, "max")
     assert math.isfinite(summary({1: 1.0, 2: 1.0}, "max")[1])
+
+
+def test_values_by_seed_read_back_in_seed_order(tmp_path):
+    write_runs(tmp_path / "runs", "ff_1v90_70c", {2: {"offset_mv": -4.5}, 10: {"offset_mv": 7.25}, 1: {"offset_mv": 3.0}})
+    path = tmp_path / "record.txt"
+    path.write_text("$ a command\n" + "\n".join(record(tmp_path / "runs", ["offset_mv:from=0"])) + "\n")
+    assert values_by_seed(path, "offset_mv") == {"ff_1v90_70c": [3.0, -4.5, 7.25]}
+
+
+def test_values_by_seed_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(RecordError, match="no record"):
+        values_by_seed(tmp_path / "none.txt", "offset_mv")
+    path = tmp_path / "record.txt"
+    path.write_text("tt_1v80_27c offset_mv by seed: 1.0 x2\n")
+    with pytest.raises(RecordError, match="unreadable"):
+        values_by_seed(path, "offset_mv")
+    path.write_text("tt_1v80_27c code by seed: 16 17\n")
+    with pytest.raises(RecordError, match="no values of offset_mv"):
+        values_by_seed(path, "offset_mv")
