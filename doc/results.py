@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Print the README's results table from the spec/table.md that signoff run writes for each configuration."""
+"""Print the README's results table, or the datasheet's table by corner, from the reports of signoff run."""
 
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +11,12 @@ CONFIGS = ["signoff/kelsense.toml", "signoff/lna.toml"]
 
 # the stability bench splits each amplifier from its feedback, so it runs the LNA's schematic halves
 LNA_SCHEMATIC_BENCHES = {"stability"}
+SOURCES = {
+    "model": "model, from block runs with the LNA extracted",
+    "logic": "RTL (Verilator and Icarus)",
+    "flow": "routed layout (OpenROAD, sky130_fd_sc_hd)",
+}
+CORNERS = ["tt_1v80_27c", "ss_1v70_0c", "ff_1v90_70c"]
 
 
 class ResultsError(ValueError):
@@ -33,6 +40,8 @@ def rows_of(config):
 def netlist(config, bench):
     if Path(config).stem == "lna":
         return "extracted"
+    if bench in SOURCES:
+        return SOURCES[bench]
     if bench in LNA_SCHEMATIC_BENCHES:
         return "schematic"
     return "LNA extracted, other blocks schematic"
@@ -61,15 +70,85 @@ def table(config, report_root):
     return lines
 
 
+def specs_of(config):
+    """Every [[spec]] of a configuration and the files it includes, in order."""
+    path = ROOT / config
+    if not path.is_file():
+        raise ResultsError(f"no configuration {path}")
+    data = tomllib.loads(path.read_text())
+    specs = []
+    for included in [data["include"]] if "include" in data else []:
+        specs.extend(specs_of(included))
+    return specs + data.get("spec", [])
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        raise ResultsError(f"row {spec['name']} has no limit")
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def spread(values):
+    low, high = min(values), max(values)
+    if f"{low:.4g}" == f"{high:.4g}":
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
+
+
+def corner_table(config, report_root):
+    """One line a row: its limit, the spread of its values at each corner, and the netlist it ran on."""
+    name = Path(config).stem
+    path = Path(report_root) / name / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"no report values {path}; run signoff run {config} first")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: unexpected header")
+        for number, entry in enumerate(reader, start=2):
+            corner = (entry["where"] or "").split(" ")[0]
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path}:{number}: unreadable value") from None
+            values.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
+    lines = []
+    for spec in specs_of(config):
+        found = values.get(spec["name"], {})
+        unknown = set(found) - set(CORNERS)
+        if unknown:
+            raise ResultsError(f"{path}: row {spec['name']} at unknown corner {sorted(unknown)[0]}")
+        cells = [spread(found[corner]) if corner in found else "" for corner in CORNERS]
+        source = netlist(config, spec["figure"].split(".")[0]) if found else "not measured"
+        unit = f" ({spec['unit']})" if spec.get("unit") else ""
+        lines.append("| " + " | ".join([f"{spec['about']}{unit}", limit_text(spec)] + cells + [source]) + " |")
+    return lines
+
+
 def main(argv):
-    report_root = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
+    corners = len(argv) > 1 and argv[1] == "--corners"
+    arguments = argv[2:] if corners else argv[1:]
+    report_root = Path(arguments[0]) if arguments else ROOT / "build" / "signoff"
     try:
-        lines = [line for config in CONFIGS for line in table(config, report_root)]
+        make = corner_table if corners else table
+        lines = [line for config in CONFIGS for line in make(config, report_root)]
     except (ResultsError, tomllib.TOMLDecodeError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
-    print("| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    if corners:
+        print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")
+        print("|---|---|---|---|---|---|")
+    else:
+        print("| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |")
+        print("|---|---|---|---|---|---|---|---|---|")
     print("\n".join(lines))
     return 0
 
