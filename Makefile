@@ -124,6 +124,7 @@ blocks:
 plots: gmid cosim layout
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt_1v80_27c
+	$(SIGNOFF) sim $(CONFIG) psrr --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt_1v80_27c --samples 0
 	$(PYTHON) doc/plots.py

@@ -20,6 +20,7 @@ echo "latch_outb_v = $&latch_outb_v"
 echo "latch_split_v = $&latch_split_v"
 ac dec 20 100 200k
 let signal = mag(v(vout))
+set signal_plot = $curplot
 meas ac signal_1k find signal at=1k
 meas ac signal_100k find signal at=100k
 set signal_1k = "$&signal_1k"
@@ -50,5 +51,11 @@ let vcm_supply_1k_db = 20*log10(vcm_1k)
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "vcm_supply_1k_db = $&vcm_supply_1k_db"
+
+* input-referred rejection against frequency, for the datasheet
+let psrr_db = 20*log10({$signal_plot}.signal/supply_gain)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt psrr_db
 .endc
 .end

@@ -49,6 +49,14 @@ def gain():
     save(figure, out)
 
 
+def psrr():
+    figure, axes, out = spectrum_plot("psrr", "psrr_curve.txt", "psrr_db", 1, "supply rejection (dB)",
+                                      "input-referred supply rejection, LNA extracted, tt_1v80_27c (psrr bench)",
+                                      "psrr.png", False)
+    axes.axhline(66, color="0.5", linewidth=0.6, linestyle="--")
+    save(figure, out)
+
+
 def noise():
     figure, _, out = spectrum_plot("noise", "noise_spectrum.txt", "inoise_spectrum", 1e9, "input noise (nV/rtHz)",
                                    "input-referred noise, LNA extracted, tt_1v80_27c (noise bench)", "noise.png", True)
@@ -73,5 +81,6 @@ def calibration():
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     gain()
+    psrr()
     noise()
     calibration()
