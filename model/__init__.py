@@ -1,0 +1,3 @@
+from .errors import ModelError
+
+__all__ = ["ModelError"]

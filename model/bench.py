@@ -1,0 +1,243 @@
+"""Model bench: block simulations at one corner, the parameter file, the model's figures and the channel's noise."""
+
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, decks
+from . import equations as eq
+from . import parameters as parameter_file
+from .errors import ModelError
+from .spice import read_figures, read_spectrum, run, scalar, table
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+TIMEOUT = 600
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_SIZE = (15.66, 15.66)
+UNITS = {"r1": 5, "r2": 16, "r3": 20}
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not run by signoff: {' '.join(missing)} unset")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "root": str(Path.cwd()),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def lna_capacitors(netlist):
+    """Cin and Cf as unit counts and the wiring beside them, from the extracted lna: (cin units, cf units, wiring)."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt lna\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ModelError(f"{netlist}: no subcircuit lna")
+    units = {"cin": 0, "cf": 0}
+    wiring = {"cin": 0.0, "cf": 0.0, "cp": 0.0}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3] == CAPACITOR:
+            nodes = {fields[1], fields[2]}
+            size = dict(field.split("=") for field in fields[4:] if "=" in field)
+            kind = "cin" if nodes == {"inn", "inv"} else "cf" if nodes == {"out", "inv"} else None
+            if kind:
+                if (float(size.get("w", 0)), float(size.get("l", 0))) != UNIT_SIZE:
+                    raise ModelError(f"{netlist}: {fields[0]} is not a capacitor unit")
+                units[kind] += 1
+        elif len(fields) == 4 and fields[0][0] in "cC" and "inv" in fields[1:3]:
+            other = fields[2] if fields[1] == "inv" else fields[1]
+            value = float(fields[3])
+            wiring["cin" if other == "inn" else "cf" if other == "out" else "cp"] += value
+    if units["cin"] == 0 or units["cf"] == 0:
+        raise ModelError(f"{netlist}: the lna has no extracted Cin or Cf units on inv (is it the extracted cell?)")
+    return units, wiring
+
+
+def white_flicker_fit(path, frequency_range, amplitude=True):
+    frequency, density = read_spectrum(path)
+    inside = (frequency >= frequency_range[0]) & (frequency <= frequency_range[1])
+    power = density[inside] ** 2 if amplitude else density[inside]
+    white, flicker, exponent, error = eq.fit_white_flicker(frequency[inside], power)
+    return {"white": white, "flicker": flicker, "exponent": exponent}, error
+
+
+def simulate(corner):
+    folder = corner["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    jobs = [decks.comparator(corner), decks.mismatch(corner)[-1], decks.template("lna", corner),
+            decks.template("stage2", corner)] + decks.mismatch(corner)[:-1] + [decks.channel_noise(corner)]
+    outputs = {}
+    started = time.time()
+    # two at a time, the longest first
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {deck.name: pool.submit(run, deck, folder, TIMEOUT) for deck in jobs}
+        for name, future in futures.items():
+            outputs[name] = read_figures(future.result(), name)
+    return outputs, time.time() - started
+
+
+def parameters(corner, outputs):
+    folder = corner["folder"]
+    lna_out, stage2_out = outputs["lna.sp"], outputs["stage2.sp"]
+    comparator_out = outputs["comparator.sp"]
+    mismatch_out = {}
+    for name, figures in outputs.items():
+        if name.startswith("mismatch_"):
+            mismatch_out.update(figures)
+    get = lambda figures, name, where: scalar(figures, name, where)
+
+    units, wiring = lna_capacitors(corner["netlist"])
+    unit = get(lna_out, "cap_unit_f", "lna.sp")
+    cin = units["cin"] * unit + wiring["cin"]
+    cf = units["cf"] * unit + wiring["cf"]
+    cp = wiring["cp"] + get(lna_out, "pair_cgg_f", "lna.sp")
+
+    amplifier, amplifier_error = white_flicker_fit(folder / "ota_noise.txt", channel.BAND)
+    stage2_noise, stage2_error = white_flicker_fit(folder / "stage2_noise.txt", channel.BAND)
+    vcm_noise, vcm_error = white_flicker_fit(folder / "vcm_noise.txt", channel.BAND)
+
+    resistor = get(lna_out, "unit_ohm", "lna.sp")
+    copies = decks.MISMATCH_COPIES
+    dac = np.array([table(mismatch_out, f"dac_{state}", copies, "mismatch.sp") for state in range(len(decks.DAC_STATES))])
+    # sink, half cell and bits 0 to 4 from the seven states
+    currents = np.vstack([-dac[0], dac[1] - dac[0], dac[2:] - dac[0]])
+    if np.any(currents <= 0):
+        raise ModelError("mismatch.sp: a DAC cell current is not positive")
+    dac_mean = currents.mean(axis=1)
+    dac_covariance = np.cov(currents / dac_mean[:, None] - 1)
+
+    comparator = table(comparator_out, "comparator_offset", decks.COMPARATOR_COPIES, "comparator.sp")
+    if scalar(comparator_out, "undecided", "comparator.sp") != 0:
+        raise ModelError("comparator.sp: some decisions did not resolve")
+    if np.any(np.abs(comparator) > 0.99 * decks.BISECTION_SPAN):
+        raise ModelError("comparator.sp: an offset reached the end of the bisection span")
+    filter_capacitor = get(lna_out, "cap_filter_f", "lna.sp")
+    temperature = eq.kelvin(corner["temp"])
+
+    result = {
+        "corner": {"name": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"]},
+        "lna": {
+            "cin": cin, "cf": cf, "cp": cp,
+            "dc_gain": get(lna_out, "ota_dc_gain", "lna.sp"),
+            "gbw": get(lna_out, "ota_gbw_hz", "lna.sp"),
+            "reset_gbw": get(lna_out, "ota_reset_gbw_hz", "lna.sp"),
+            "rps_feedback": get(lna_out, "ps_fb_ohm", "lna.sp"),
+            "rps_reference": get(lna_out, "ps_ref_ohm", "lna.sp"),
+            "supply_1k": get(lna_out, "lna_supply_1k", "lna.sp"),
+            "reset_offset": get(lna_out, "lna_reset_v", "lna.sp"),
+        },
+        "amplifier_noise": amplifier,
+        "stage2": {
+            "r1": UNITS["r1"] * resistor, "r2": UNITS["r2"] * resistor, "r3": UNITS["r3"] * resistor,
+            "dc_gain": get(lna_out, "st2_ota_dc_gain", "lna.sp"),
+            "gbw": get(lna_out, "st2_ota_gbw_hz", "lna.sp"),
+            "supply_1k": get(stage2_out, "st2_supply_1k", "stage2.sp"),
+        },
+        "stage2_noise": stage2_noise,
+        "vcm": {"level": get(lna_out, "vcm_v", "lna.sp"), "supply_1k": get(lna_out, "vcm_supply_1k", "lna.sp")},
+        "vcm_noise": vcm_noise,
+        "trim": {
+            "run": table(stage2_out, "trim_off", 32, "stage2.sp").tolist(),
+            "search": table(stage2_out, "trim_on", 32, "stage2.sp").tolist(),
+        },
+        "mismatch": {
+            "copies": copies,
+            "lna": float(np.std(table(mismatch_out, "lna_offset", copies, "mismatch.sp"), ddof=1)),
+            "stage2": float(np.std(table(mismatch_out, "stage2_offset", copies, "mismatch.sp"), ddof=1)),
+            "buffer": float(np.std(table(mismatch_out, "buffer_offset", copies, "mismatch.sp"), ddof=1)),
+            "divider": float(np.std(table(mismatch_out, "divider_error", copies, "mismatch.sp"), ddof=1)),
+            "ratio": float(np.std(table(mismatch_out, "resistor_ratio", copies, "mismatch.sp"), ddof=1)),
+            "dac_mean": dac_mean.tolist(),
+            "dac_covariance": dac_covariance.tolist(),
+        },
+        "comparator": {
+            "copies": decks.COMPARATOR_COPIES,
+            "offset_mean": float(np.mean(comparator)),
+            "offset_sigma": float(np.std(comparator, ddof=1)),
+            # kT/C of the comparator's two input capacitors; the latch's own noise is not simulated
+            "noise_sigma": math.sqrt(2 * eq.BOLTZMANN * temperature / filter_capacitor),
+        },
+        "transistor": {"channel_noise": get(outputs["channel.sp"], "channel_noise_v", "channel.sp")},
+        "fit_error": {"amplifier": amplifier_error, "stage2": stage2_error, "vcm": vcm_error},
+        "blocks": {
+            "lna_gain_1k": get(lna_out, "lna_gain_1k", "lna.sp"),
+            "lna_hp_hz": get(lna_out, "lna_hp_hz", "lna.sp"),
+            "lna_lp_hz": get(lna_out, "lna_lp_hz", "lna.sp"),
+            "stage2_gain_1k": get(stage2_out, "st2_gain_1k", "stage2.sp"),
+        },
+    }
+    lna_frequency, lna_density = read_spectrum(folder / "lna_noise.txt")
+    result["blocks"]["lna_noise"] = math.sqrt(eq.integrate(lna_frequency, lna_density ** 2))
+    return result
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    corner = environment()
+    outputs, seconds = simulate(corner)
+    written = parameters(corner, outputs)
+    path = corner["folder"] / "parameters.json"
+    parameter_file.save(written, path)
+    p = parameter_file.load(path)
+
+    figures, (untrimmed, trimmed, final) = channel.figures(p)
+    for name, value in figures.items():
+        report(name, value)
+
+    # block figures beside the model's, as a cross-check
+    blocks = written["blocks"]
+    frequency = np.geomspace(channel.BAND[0], channel.BAND[1], 4001)
+    terms = channel.noise_terms(p, frequency)
+    lna_model = math.sqrt(eq.integrate(frequency, terms["amplifier"] + terms["pseudo"]))
+    report("lna_noise_model_uvrms", lna_model * 1e6)
+    report("lna_noise_block_uvrms", blocks["lna_noise"] * 1e6)
+    first, second = channel.gains(p, 1e3)
+    report("lna_gain_model", abs(first))
+    report("lna_gain_block", blocks["lna_gain_1k"])
+    report("lna_hp_block_hz", blocks["lna_hp_hz"])
+    report("lna_lp_block_hz", blocks["lna_lp_hz"])
+    report("stage2_gain_model", abs(second))
+    report("stage2_gain_block", blocks["stage2_gain_1k"])
+    report("comparator_offset_sigma_mv", p["comparator"]["offset_sigma"] * 1e3)
+    report("comparator_noise_mv", p["comparator"]["noise_sigma"] * 1e3)
+    for source in ("lna", "stage2", "buffer", "divider"):
+        report(f"mismatch_{source}_sigma_mv", p["mismatch"][source] * 1e3)
+    report("mismatch_ratio_sigma_ppm", p["mismatch"]["ratio"] * 1e6)
+    for source, error in written["fit_error"].items():
+        report(f"fit_{source}_error_pct", error * 100)
+    report("simulation_s", seconds)
+
+    rows = ["draw,untrimmed_mv,trimmed_mv,code"]
+    rows += [f"{index},{before * 1e3:.4f},{after * 1e3:.4f},{code}"
+             for index, (before, after, code) in enumerate(zip(untrimmed, trimmed, final))]
+    (corner["folder"] / "offsets.csv").write_text("\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

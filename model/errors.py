@@ -1,0 +1,2 @@
+class ModelError(RuntimeError):
+    """A parameter, a simulation or a figure that the model cannot use."""
