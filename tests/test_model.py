@@ -1,0 +1,314 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import ModelError, calibration, channel, parameters, spice
+from model import equations as eq
+from model.bench import lna_capacitors
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# lna and stage 2
+
+def test_lna_gain_is_cin_over_cf_less_its_loop_error():
+    cin, cf, cp = 20e-12, 0.5e-12, 2e-12
+    beta = cf / (cin + cf + cp)
+    gain = eq.lna_gain(1e3, cin, cf, cp, dc_gain=1e4, gbw=1e12, rps=1e15)
+    assert abs(gain) == pytest.approx(40 / (1 + 1 / (1e4 * beta)), rel=1e-4)
+    assert abs(gain) == pytest.approx(39.822, abs=0.01)
+
+
+def test_lna_gain_falls_3_db_at_each_corner():
+    cin, cf, cp, gbw, rps = 20e-12, 0.5e-12, 1.5e-12, 1.1e6, 1e12
+    high = eq.high_pass_corner(rps, cf)
+    low = eq.low_pass_corner(gbw, cin, cf, cp)
+    assert high == pytest.approx(1 / (2 * math.pi * 0.5), rel=1e-9)
+    assert low == pytest.approx(25e3, rel=1e-9)
+    middle = abs(eq.lna_gain(math.sqrt(high * low), cin, cf, cp, 1e9, gbw, rps))
+    for frequency in (high, low):
+        assert abs(eq.lna_gain(frequency, cin, cf, cp, 1e9, gbw, rps)) / middle == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+
+
+def test_stage2_gain_and_rest_level():
+    r1, r2, r3 = 125e3, 400e3, 500e3
+    assert eq.stage2_ideal_gain(r1, r2, r3) == pytest.approx(5.0)
+    assert eq.rest_gain(r2, r3) == pytest.approx(1.8)
+    gain = eq.stage2_gain(0.0, r1, r2, r3, dc_gain=1000, gbw=1e6)
+    assert abs(gain) == pytest.approx(5 / (1 + 5 / 1000))
+
+
+# noise
+
+def test_noise_integral_of_white_and_flicker_meets_its_closed_form():
+    frequency = np.geomspace(10, 5e3, 20001)
+    density = eq.white_flicker(frequency, 1e-15, 4e-13)
+    closed = eq.white_flicker_integral(1e-15, 4e-13, 1.0, 10, 5e3)
+    assert closed == pytest.approx(1e-15 * 4990 + 4e-13 * math.log(500))
+    assert eq.integrate(frequency, density) == pytest.approx(closed, rel=1e-5)
+    steeper = eq.white_flicker_integral(0.0, 1e-12, 2.0, 10, 5e3)
+    assert steeper == pytest.approx(1e-12 * (1 / 10 - 1 / 5e3))
+
+
+def test_fit_recovers_white_and_flicker():
+    frequency = np.geomspace(10, 5e3, 80)
+    white, flicker, exponent, error = eq.fit_white_flicker(frequency, eq.white_flicker(frequency, 6e-16, 1.2e-13, 0.95))
+    assert white == pytest.approx(6e-16, rel=0.02)
+    assert flicker == pytest.approx(1.2e-13, rel=0.05)
+    assert exponent == pytest.approx(0.95, abs=0.006)
+    assert error < 0.01
+
+
+def test_pseudo_resistor_noise_integral():
+    rps, cin = 1e12, 20e-12
+    value = eq.pseudo_resistor_integral(rps, rps, cin, 27, 10, 5e3)
+    expected = 2 * 4 * eq.BOLTZMANN * 300.15 / rps / (2 * math.pi * cin) ** 2 * (0.1 - 2e-4)
+    assert value == pytest.approx(expected)
+    frequency = np.geomspace(10, 5e3, 20001)
+    assert eq.integrate(frequency, eq.pseudo_resistor_density(frequency, rps, rps, cin, 27)) == pytest.approx(value, rel=1e-4)
+
+
+def test_amplifier_noise_is_raised_by_the_noise_gain():
+    p = known_parameters()
+    frequency = np.array([1e3])
+    terms = channel.noise_terms(p, frequency)
+    lna = p["lna"]
+    gain = (lna["cin"] + lna["cf"] + lna["cp"]) / lna["cin"]
+    assert terms["amplifier"][0] == pytest.approx(eq.white_flicker(1e3, **p["amplifier_noise"]) * gain ** 2, rel=1e-4)
+
+
+# supply rejection
+
+def test_supply_rejection_adds_the_paths_at_the_output():
+    # 1 mV/V from the lna times 5, 0.5 mV/V of vcm times 1.8, 0.1 mV/V from stage 2: 6 mV/V against 200
+    value = eq.supply_rejection_db(200, 1e-3, 5, 0.5e-3, 1.8, 0.1e-3)
+    assert value == pytest.approx(20 * math.log10(200 / 6e-3))
+    assert value == pytest.approx(90.46, abs=0.01)
+    assert eq.supply_rejection_db(200, -1e-3, 5, 0.5e-3, 1.8, -0.1e-3) == pytest.approx(value)
+
+
+def test_untrimmed_offset_weights_each_source():
+    value = eq.untrimmed_offset(lna=1e-3, stage2=-2e-3, buffer=1e-3, divider=0.5e-3, ratio=1e-3, vcm=0.5,
+                                stage2_gain_value=5, rest=1.8, systematic=-4e-3)
+    assert value == pytest.approx(5 * -1e-3 + 1.8 * 1.5e-3 + 0.5e-3 - 4e-3)
+
+
+# calibration search
+
+STEP = 4.5e-3
+HALF = STEP / 2
+
+
+def ideal_levels(offset):
+    codes = np.arange(32)
+    run = offset + (codes - 16) * STEP + HALF
+    return run - HALF, run
+
+
+def ideal_trim(offset, threshold=0.0):
+    search, run = ideal_levels(offset)
+    codes, errors = calibration.trim(search[None, :], run[None, :], 0.0, np.array([threshold]), np.zeros((1, 5)))
+    return int(codes[0]), float(errors[0])
+
+
+def test_search_rounds_with_the_half_step_cell():
+    # -22.25 mV at mid-code with the cell on: code 20 leaves -2 mV once the cell is off
+    assert ideal_trim(-20e-3 - HALF) == (20, pytest.approx(-2.0e-3, abs=1e-9))
+    code, error = ideal_trim(-20e-3)
+    assert code == 20
+    assert error == pytest.approx(-20e-3 + 4 * STEP + HALF)
+    # 3 mV above mid-code: one code down leaves -1.5 mV, where truncation would leave -3.75
+    code, error = ideal_trim(3e-3 - HALF)
+    assert code == 15
+    assert error == pytest.approx(-1.5e-3)
+
+
+def test_search_ends_within_half_a_step_everywhere_in_reach():
+    for offset in np.linspace(-60e-3, 60e-3, 241):
+        code, error = ideal_trim(offset - HALF)
+        assert abs(error) <= HALF + 1e-12, offset
+
+
+def test_comparator_offset_of_known_sign_moves_the_code():
+    # a threshold of +3 mV makes vout look low, so bits are kept and the code ends one higher
+    assert ideal_trim(-HALF, threshold=0.0)[0] == 16
+    assert ideal_trim(-HALF, threshold=3e-3)[0] == 17
+    assert ideal_trim(-HALF, threshold=-3e-3)[0] == 15
+    assert ideal_trim(-HALF + 1e-3, threshold=0.0)[0] == 16
+    assert ideal_trim(-HALF + 1e-3, threshold=-3e-3)[0] == 15
+    assert ideal_trim(-HALF - 1e-3, threshold=+3e-3)[0] == 17
+
+
+def test_search_saturates_at_the_ends():
+    assert ideal_trim(-200e-3)[0] == 31
+    assert ideal_trim(+200e-3)[0] == 0
+
+
+def test_dac_current_follows_the_bits():
+    bits = np.array([1.0, 2.0, 4.0, 8.0, 16.0])
+    assert calibration.dac_current(np.array([16]), 1, bits, 15.5, 0.5)[0] == pytest.approx(0.0)
+    assert calibration.dac_current(np.array([16]), 0, bits, 15.5, 0.5)[0] == pytest.approx(-0.5)
+    assert calibration.dac_current(np.array([0]), 0, bits, 15.5, 0.5)[0] == pytest.approx(15.5)
+    assert calibration.dac_current(np.array([31]), 0, bits, 15.5, 0.5)[0] == pytest.approx(-15.5)
+
+
+# picks
+
+def test_worst_and_percentile_in_both_orders():
+    values = [1.0, -7.0, 3.0, 5.0]
+    assert calibration.worst(values) == -7.0
+    assert calibration.worst(values[::-1]) == -7.0
+    assert calibration.worst([7.0, -3.0]) == 7.0
+    assert calibration.worst([-3.0, 7.0]) == 7.0
+    spread = np.arange(-50, 51, dtype=float)
+    assert calibration.percentile_of_magnitude(spread, 50) == pytest.approx(25.0)
+    assert calibration.percentile_of_magnitude(spread[::-1], 50) == pytest.approx(25.0)
+    assert calibration.percentile_of_magnitude(spread, 100) == pytest.approx(50.0)
+
+
+def test_steps_and_yield():
+    levels = np.arange(32) * 4.5e-3
+    levels[16] -= 10e-3
+    adjacent = calibration.steps(levels)
+    assert adjacent.max() == pytest.approx(14.5e-3)
+    assert adjacent.min() == pytest.approx(-5.5e-3)
+    assert calibration.steps(levels[::-1]).max() == pytest.approx(5.5e-3)
+    assert calibration.yield_share([0.0, 0.019, -0.021, 0.02], 0.02) == pytest.approx(75.0)
+    with pytest.raises(ModelError):
+        calibration.steps(levels[:31])
+
+
+# parameter file
+
+def known_parameters():
+    covariance = (np.eye(7) * 1e-4).tolist()
+    return {
+        "corner": {"name": "tt_1v80_27c", "vdd": 1.8, "temp": 27.0},
+        "lna": {"cin": 20e-12, "cf": 0.5e-12, "cp": 2e-12, "dc_gain": 7e4, "gbw": 1.6e6, "reset_gbw": 4e5,
+                "rps_feedback": 1.5e12, "rps_reference": 1.5e12, "supply_1k": 3.5e-3, "reset_offset": -0.5e-3},
+        "amplifier_noise": {"white": 6e-16, "flicker": 1.2e-12, "exponent": 1.0},
+        "stage2": {"r1": 125e3, "r2": 400e3, "r3": 500e3, "dc_gain": 6e3, "gbw": 4.5e5, "supply_1k": 2e-4},
+        "stage2_noise": {"white": 1e-14, "flicker": 1e-12, "exponent": 1.0},
+        "vcm": {"level": 0.5002, "supply_1k": 3.6e-4},
+        "vcm_noise": {"white": 1e-14, "flicker": 1e-12, "exponent": 1.0},
+        "trim": {"run": [0.9 + (code - 16) * 4.5e-3 + 2.25e-3 for code in range(32)],
+                 "search": [0.9 + (code - 16) * 4.5e-3 for code in range(32)]},
+        "mismatch": {"lna": 0.5e-3, "stage2": 1e-3, "buffer": 1e-3, "divider": 0.3e-3, "ratio": 1e-3,
+                     "dac_mean": [174e-9, 5.6e-9] + [11.25e-9 * 2 ** bit for bit in range(5)],
+                     "dac_covariance": covariance},
+        "comparator": {"offset_mean": 0.0, "offset_sigma": 0.9e-3, "noise_sigma": 0.1e-3},
+        "transistor": {"channel_noise": 3.8e-6},
+    }
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters.save(known_parameters(), path)
+    assert parameters.load(path)["lna"]["cin"] == pytest.approx(20e-12)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="no parameter file"):
+        parameters.load(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": {"vdd": 1.8,')
+    with pytest.raises(ModelError, match="not JSON"):
+        parameters.load(path)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("lna", "cin", None, "missing lna.cin"),
+    ("lna", "cf", -1e-12, "positive"),
+    ("stage2", "gbw", float("nan"), "finite"),
+    ("trim", "run", [0.9] * 31, "list of 32"),
+    ("lna", "dc_gain", "70000", "finite number"),
+])
+def test_bad_parameters_fail(tmp_path, section, key, value, message):
+    broken = copy.deepcopy(known_parameters())
+    if value is None:
+        del broken[section][key]
+    else:
+        broken[section][key] = value
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ModelError, match=message):
+        parameters.load(path)
+
+
+def test_model_on_known_parameters():
+    figures, (untrimmed, trimmed, final) = channel.figures(known_parameters(), draws=4000, seed=1)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(200), abs=0.1)
+    assert figures["trim_step_mv"] == pytest.approx(4.5, abs=1e-6)
+    assert figures["half_step_mv"] == pytest.approx(2.25, abs=1e-6)
+    assert figures["cal_yield_pct"] == pytest.approx(100.0)
+    # half a step, then the comparator's offset of 0.9 mV sigma
+    assert calibration.percentile_of_magnitude(trimmed, 99) < HALF + 3 * 0.9e-3
+    assert np.all(np.abs(trimmed) < HALF + 5 * 0.9e-3)
+    assert figures["offset_untrimmed_sigma_mv"] > figures["offset_trimmed_sigma_mv"]
+
+
+# ngspice output
+
+def test_figures_from_a_log():
+    figures = spice.read_figures((CASES / "model_log.txt").read_text(), "model_log.txt")
+    assert spice.scalar(figures, "ota_dc_gain") == pytest.approx(74406.4)
+    assert spice.scalar(figures, "ps_fb_ohm") == pytest.approx(1.52647e12)
+    levels = spice.table(figures, "trim_off", 4)
+    assert levels.tolist() == pytest.approx([0.82532, 0.82989, 0.834455, 0.839025])
+
+
+def test_missing_and_repeated_figures_fail():
+    figures = spice.read_figures("a = 1\na = 2\nb = 3\n")
+    with pytest.raises(ModelError, match="printed 2 times"):
+        spice.scalar(figures, "a")
+    with pytest.raises(ModelError, match="no line"):
+        spice.scalar(figures, "c")
+    with pytest.raises(ModelError, match="lacks indices"):
+        spice.table(spice.read_figures("t = 0 1.0\nt = 2 1.0\n"), "t", 3)
+    with pytest.raises(ModelError, match="printed twice"):
+        spice.table(spice.read_figures("t = 0 1.0\nt = 0 1.0\n"), "t", 1)
+
+
+def test_unreadable_figure_fails():
+    with pytest.raises(ModelError, match="not finite"):
+        spice.read_figures("gain = nan\n")
+
+
+def test_spectrum_file(tmp_path):
+    frequency, density = spice.read_spectrum(CASES / "model_spectrum.txt")
+    assert frequency[0] == pytest.approx(10.0)
+    assert density[-1] == pytest.approx(4.6263908886e-08)
+    garbled = tmp_path / "spectrum.txt"
+    garbled.write_text(" frequency  inoise_spectrum\n 1.0e1 3.0e-7\n 1.0e2 x\n 1.0e3 1.0e-8\n")
+    with pytest.raises(ModelError, match="unreadable"):
+        spice.read_spectrum(garbled)
+    with pytest.raises(ModelError, match="no spectrum"):
+        spice.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_error_lines_of_ngspice_fail():
+    spice.check_log("Warning: Dynamic gmin stepping failed\nNote: fine\n", "deck")
+    with pytest.raises(ModelError, match="no such vector"):
+        spice.check_log("Error: no such vector v(x)\n", "deck")
+    with pytest.raises(ModelError, match="failed"):
+        spice.check_log("measure ota_gbw_hz failed\n", "deck")
+
+
+def test_capacitors_of_the_extracted_lna():
+    units, wiring = lna_capacitors(CASES / "model_lna_extracted.spice")
+    assert units == {"cin": 3, "cf": 1}
+    assert wiring["cin"] == pytest.approx(9.3e-13)
+    assert wiring["cf"] == pytest.approx(2.8e-14)
+    assert wiring["cp"] == pytest.approx(3.2e-13 + 5.9e-14)
+
+
+def test_schematic_lna_is_refused():
+    with pytest.raises(ModelError, match="extracted"):
+        lna_capacitors(CASES / "model_lna_schematic.spice")
