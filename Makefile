@@ -131,3 +131,17 @@ plots: gmid cosim layout
 
 clean:
 	rm -rf build
+
+# the model bench at the three corners: the trim over seeded mismatch draws; the record is committed
+.PHONY: yield
+YIELD_FIGURES := cal_yield_pct|offset_untrimmed_(mean|sigma|p99|worst)_mv|offset_trimmed_(mean|sigma|p50|p99|worst)_mv|trim_step_mv|trim_step_min_mv|trim_lsb_mv|half_step_mv|code_mean|code_sigma|draws
+yield: gmid cosim layout
+	@mkdir -p build/yield doc/records
+	@{ echo "# model bench at $(CORNERS), written by make yield; offsets at vout in mV, p99 and p50 of the magnitude"; \
+	for corner in $(CORNERS); do \
+	  echo "\$$ signoff sim $(CONFIG) model --corner $$corner --out build/yield/$$corner -j 2"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/yield/$$corner -j 2 > build/yield/$$corner.log 2>&1; \
+	  log=build/yield/$$corner/spec/model/$$corner/command.log; \
+	  grep -Eq '^cal_yield_pct = ' $$log 2>/dev/null || { cat build/yield/$$corner.log; exit 1; }; \
+	  echo "$$corner: $$(grep -E '^($(YIELD_FIGURES)) = ' $$log | awk '{printf "%s=%s ", $$1, $$3}')"; \
+	done; } | tee doc/records/yield.txt; test $${PIPESTATUS[0]} -eq 0
