@@ -14,7 +14,7 @@ from . import channel, decks
 from . import equations as eq
 from . import parameters as parameter_file
 from .errors import ModelError
-from .spice import read_figures, read_spectrum, run, scalar, table
+from .spice import read_figures, read_response, read_spectrum, run, scalar, table
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -26,6 +26,8 @@ TIMEOUT = 600
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIZE = (15.66, 15.66)
 UNITS = {"r1": 5, "r2": 16, "r3": 20}
+HIGH_PASS_TOP = 100.0
+HIGH_PASS_ERROR = 0.03
 
 
 def environment():
@@ -83,8 +85,9 @@ def simulate(corner):
     folder = corner["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    jobs = [decks.comparator(corner), decks.mismatch(corner)[-1], decks.template("lna", corner),
-            decks.template("stage2", corner)] + decks.mismatch(corner)[:-1] + [decks.channel_noise(corner)]
+    releases = [decks.release(corner, [case], f"release_{case[0]}.sp") for case in decks.release_cases()]
+    jobs = releases + [decks.comparator(corner), decks.mismatch(corner)[-1], decks.template("lna", corner),
+                       decks.template("stage2", corner)] + decks.mismatch(corner)[:-1] + [decks.channel_noise(corner)]
     outputs = {}
     started = time.time()
     # two at a time, the longest first
@@ -131,6 +134,19 @@ def parameters(corner, outputs):
     if np.any(np.abs(comparator) > 0.99 * decks.BISECTION_SPAN):
         raise ModelError("comparator.sp: an offset reached the end of the bisection span")
     filter_capacitor = get(lna_out, "cap_filter_f", "lna.sp")
+
+    # low-frequency response of the extracted lna against its gain at 100 Hz, below 100 Hz
+    frequency, response = read_response(folder / "lna_response.txt")
+    band = frequency <= HIGH_PASS_TOP
+    if np.count_nonzero(band) < 6 or frequency[0] > 0.1 * get(lna_out, "lna_hp_hz", "lna.sp"):
+        raise ModelError("lna_response.txt does not reach a decade below the high-pass corner")
+    middle = response[np.argmin(np.abs(frequency - HIGH_PASS_TOP))]
+    settled_rate, return_rate, reference_rate, high_pass_error = eq.fit_high_pass(
+        frequency[band], response[band] / middle, cin, cf, cp)
+    if high_pass_error > HIGH_PASS_ERROR:
+        raise ModelError(f"lna_response.txt: the high-pass fit is off by {high_pass_error:.1%}")
+
+    release = release_steps(outputs)
     temperature = eq.kelvin(corner["temp"])
 
     result = {
@@ -144,6 +160,9 @@ def parameters(corner, outputs):
             "rps_reference": get(lna_out, "ps_ref_ohm", "lna.sp"),
             "supply_1k": get(lna_out, "lna_supply_1k", "lna.sp"),
             "reset_offset": get(lna_out, "lna_reset_v", "lna.sp"),
+            "settled_rate": settled_rate,
+            "return_rate": return_rate,
+            "reference_rate": reference_rate,
         },
         "amplifier_noise": amplifier,
         "stage2": {
@@ -177,7 +196,9 @@ def parameters(corner, outputs):
             "noise_sigma": math.sqrt(2 * eq.BOLTZMANN * temperature / filter_capacitor),
         },
         "transistor": {"channel_noise": get(outputs["channel.sp"], "channel_noise_v", "channel.sp")},
-        "fit_error": {"amplifier": amplifier_error, "stage2": stage2_error, "vcm": vcm_error},
+        "release": release,
+        "fit_error": {"amplifier": amplifier_error, "stage2": stage2_error, "vcm": vcm_error,
+                      "high_pass": high_pass_error},
         "blocks": {
             "lna_gain_1k": get(lna_out, "lna_gain_1k", "lna.sp"),
             "lna_hp_hz": get(lna_out, "lna_hp_hz", "lna.sp"),
@@ -188,6 +209,37 @@ def parameters(corner, outputs):
     lna_frequency, lna_density = read_spectrum(folder / "lna_noise.txt")
     result["blocks"]["lna_noise"] = math.sqrt(eq.integrate(lna_frequency, lna_density ** 2))
     return result
+
+
+def release_steps(outputs):
+    """Step at vout 20 to 30 us after the release in each case, against the level just before it, and the
+    disturbed supply's mean against the quiet one."""
+    steps, supplies = {}, {}
+    for name, _, _ in decks.release_cases():
+        where = f"release_{name}.sp"
+        if where not in outputs:
+            raise ModelError(f"{where}: not run")
+        figures = outputs[where]
+        before, after, supply = (table(figures, f"release_{kind}", 1, where)[0] for kind in ("before", "after", "supply"))
+        steps[name] = after - before
+        supplies[name] = supply
+    names = [name for name, point, _ in decks.release_cases() if point is not None]
+    return {
+        "quiet": steps["quiet"],
+        "disturbed": [steps[name] for name in names],
+        "cases": names,
+        "supply_shift": float(np.mean([supplies[name] for name in names]) - supplies["quiet"]),
+    }
+
+
+def write_draws(path, draws):
+    cases = [name for name, point, _ in decks.release_cases() if point is not None]
+    rows = ["draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,code,release_case"]
+    for index in range(len(draws["code"])):
+        rows.append(f"{index},{draws['untrimmed'][index] * 1e3:.4f},{draws['settled'][index] * 1e3:.4f},"
+                    f"{draws['released'][index] * 1e3:.4f},{draws['trimmed'][index] * 1e3:.4f},"
+                    f"{draws['code'][index]},{cases[draws['case'][index]]}")
+    Path(path).write_text("\n".join(rows) + "\n")
 
 
 def report(name, value):
@@ -202,7 +254,7 @@ def main():
     parameter_file.save(written, path)
     p = parameter_file.load(path)
 
-    figures, (untrimmed, trimmed, final) = channel.figures(p)
+    figures, draws = channel.figures(p)
     for name, value in figures.items():
         report(name, value)
 
@@ -227,12 +279,11 @@ def main():
     report("mismatch_ratio_sigma_ppm", p["mismatch"]["ratio"] * 1e6)
     for source, error in written["fit_error"].items():
         report(f"fit_{source}_error_pct", error * 100)
+    for name, step in zip(written["release"]["cases"], written["release"]["disturbed"]):
+        report(f"release_{name}_mv", step * 1e3)
     report("simulation_s", seconds)
 
-    rows = ["draw,untrimmed_mv,trimmed_mv,code"]
-    rows += [f"{index},{before * 1e3:.4f},{after * 1e3:.4f},{code}"
-             for index, (before, after, code) in enumerate(zip(untrimmed, trimmed, final))]
-    (corner["folder"] / "offsets.csv").write_text("\n".join(rows) + "\n")
+    write_draws(corner["folder"] / "draws.csv", draws)
 
 
 if __name__ == "__main__":

@@ -89,6 +89,15 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def worse(first, second):
+    """For each draw, whichever of the two values has the larger magnitude, with its sign."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape:
+        raise ModelError("worse needs two arrays of one shape")
+    return np.where(np.abs(first) >= np.abs(second), first, second)
+
+
 def yield_share(errors, limit):
     """Share of draws whose error is within +-limit, in percent."""
     errors = np.asarray(errors, dtype=float)

@@ -16,7 +16,8 @@ SEED = 20240601
 
 def gains(p, frequency):
     lna, stage2 = p["lna"], p["stage2"]
-    first = eq.lna_gain(frequency, lna["cin"], lna["cf"], lna["cp"], lna["dc_gain"], lna["gbw"], lna["rps_feedback"])
+    first = eq.lna_gain(frequency, lna["cin"], lna["cf"], lna["cp"], lna["dc_gain"], lna["gbw"],
+                        lna["settled_rate"], lna["return_rate"], lna["reference_rate"])
     second = eq.stage2_gain(frequency, stage2["r1"], stage2["r2"], stage2["r3"], stage2["dc_gain"], stage2["gbw"])
     return first, second
 
@@ -25,8 +26,9 @@ def noise_terms(p, frequency):
     """Input-referred densities in V^2/Hz, by source."""
     lna, stage2 = p["lna"], p["stage2"]
     first, second = gains(p, frequency)
-    # the pseudo-resistor adds 1/(j w Rps) beside the capacitors, which matters only near the high-pass corner
-    noise_gain = np.abs((lna["cin"] + lna["cf"] + lna["cp"] + 1 / (2j * math.pi * frequency * lna["rps_feedback"])) / lna["cin"])
+    # the feedback network adds Y/(j w) beside the capacitors, which matters only near the high-pass corner
+    admittance = eq.feedback_admittance(frequency, lna["cf"], lna["settled_rate"], lna["return_rate"])
+    noise_gain = np.abs((lna["cin"] + lna["cf"] + lna["cp"] + admittance / (2j * math.pi * frequency)) / lna["cin"])
     amplifier = eq.white_flicker(frequency, **p["amplifier_noise"]) * noise_gain ** 2
     pseudo = eq.pseudo_resistor_density(frequency, lna["rps_feedback"], lna["rps_reference"], lna["cin"], p["corner"]["temp"])
     later = eq.white_flicker(frequency, **p["stage2_noise"]) / np.abs(first) ** 2
@@ -44,14 +46,14 @@ def noise(p, band=BAND, points=4001):
 
 
 def frozen_noise(p):
-    """Estimate of the noise held at release, at vout, and its decay time Rps Cf."""
+    """Estimate of the noise held at release, at vout, and its decay time from the feedback network's slower pole."""
     lna, amplifier = p["lna"], p["amplifier_noise"]
     # a unity loop of one pole has a noise bandwidth of pi/2 times its crossover
     stop = math.pi / 2 * lna["reset_gbw"]
     variance = eq.white_flicker_integral(amplifier["white"], amplifier["flicker"], amplifier["exponent"], 1.0, stop)
     stage2 = eq.stage2_ideal_gain(p["stage2"]["r1"], p["stage2"]["r2"], p["stage2"]["r3"])
     held = eq.frozen_reset_noise(lna["cin"], lna["cf"], lna["cp"], p["corner"]["temp"], variance, stage2)
-    return held, lna["rps_feedback"] * lna["cf"]
+    return held, eq.release_decay(lna["settled_rate"], lna["return_rate"])
 
 
 def supply_rejection(p, frequency=1e3):
@@ -75,7 +77,9 @@ def dac_deviation(p, codes, search, deviations):
 
 
 def offsets(p, draws=DRAWS, seed=SEED):
-    """Offsets at vout before and after the trim, and the final codes, over seeded mismatch draws."""
+    """Offsets at vout over seeded mismatch draws: before the trim, after it in the settled run state,
+    20 to 30 us after the release of cal_reset, and the worse of the last two, with the final codes and
+    each draw's disturbance case."""
     rng = np.random.default_rng(seed)
     vdd = p["corner"]["vdd"]
     vmid = vdd / 2
@@ -85,7 +89,9 @@ def offsets(p, draws=DRAWS, seed=SEED):
     nominal_vcm = vdd * 5 / 18
 
     # sources other than the DAC, and the systematic part that the stage 2 table leaves out
-    systematic = eq.untrimmed_offset(p["lna"]["reset_offset"], 0.0, p["vcm"]["level"] - nominal_vcm, 0.0, 0.0,
+    # vcm is pre-charged to the ratio of the disturbed supply's mean, which vmid does not follow
+    supply = p["vcm"]["level"] / vdd * p["release"]["supply_shift"]
+    systematic = eq.untrimmed_offset(p["lna"]["reset_offset"], 0.0, p["vcm"]["level"] - nominal_vcm + supply, 0.0, 0.0,
                                      nominal_vcm, gain2, rest)
     random = eq.untrimmed_offset(rng.normal(0, mismatch["lna"], draws), rng.normal(0, mismatch["stage2"], draws),
                                  rng.normal(0, mismatch["buffer"], draws), rng.normal(0, mismatch["divider"], draws),
@@ -100,9 +106,16 @@ def offsets(p, draws=DRAWS, seed=SEED):
     comparator = p["comparator"]
     threshold = rng.normal(comparator["offset_mean"], comparator["offset_sigma"], draws)
     decision_noise = rng.normal(0, comparator["noise_sigma"], (draws, calibration.BITS))
-    final, trimmed = calibration.trim(levels_search, levels_run, vmid, threshold, decision_noise)
+    final, settled = calibration.trim(levels_search, levels_run, vmid, threshold, decision_noise)
     untrimmed = levels_search[:, calibration.TRIAL] - vmid
-    return untrimmed, trimmed, final
+
+    # each draw meets one of the release cases, as the calibration bench's seeds do in turn
+    steps = np.array(p["release"]["disturbed"])
+    case = rng.integers(0, len(steps), draws)
+    released = settled + steps[case]
+    trimmed = calibration.worse(released, settled)
+    return {"untrimmed": untrimmed, "settled": settled, "released": released, "trimmed": trimmed,
+            "code": final, "case": case}
 
 
 def figures(p, draws=DRAWS, seed=SEED):
@@ -116,7 +129,10 @@ def figures(p, draws=DRAWS, seed=SEED):
     out["gain_min_db"] = float(band.min())
     out["gain_max_db"] = float(band.max())
     lna = p["lna"]
-    out["hp_corner_hz"] = eq.high_pass_corner(lna["rps_feedback"], lna["cf"])
+    low = np.geomspace(0.01, 1e3, 4001)
+    first_low, second_low = gains(p, low)
+    curve = np.abs(first_low * second_low)
+    out["hp_corner_hz"] = eq.corner_rising(low, curve, curve[-1])
     out["lp_corner_hz"] = eq.low_pass_corner(lna["gbw"], lna["cin"], lna["cf"], lna["cp"])
 
     total, shares = noise(p)
@@ -143,18 +159,37 @@ def figures(p, draws=DRAWS, seed=SEED):
     out["frozen_noise_mv"] = held * 1e3
     out["frozen_decay_s"] = decay
 
-    untrimmed, trimmed, final = offsets(p, draws, seed)
+    release = p["release"]
+    steps = np.array(release["disturbed"])
+    out["release_quiet_mv"] = release["quiet"] * 1e3
+    out["release_mean_mv"] = float(np.mean(steps)) * 1e3
+    out["release_spread_mv"] = float(np.std(steps, ddof=1)) * 1e3
+    out["release_min_mv"] = float(steps.min()) * 1e3
+    out["release_max_mv"] = float(steps.max()) * 1e3
+    out["supply_shift_mv"] = release["supply_shift"] * 1e3
+
+    draws_out = offsets(p, draws, seed)
+    untrimmed, settled, released, trimmed = (draws_out[name] for name in ("untrimmed", "settled", "released", "trimmed"))
+    magnitude = np.abs(trimmed)
     out["cal_yield_pct"] = calibration.yield_share(trimmed, OFFSET_LIMIT)
     out["offset_untrimmed_mean_mv"] = float(np.mean(untrimmed)) * 1e3
     out["offset_untrimmed_sigma_mv"] = float(np.std(untrimmed)) * 1e3
     out["offset_untrimmed_p99_mv"] = calibration.percentile_of_magnitude(untrimmed, 99) * 1e3
     out["offset_untrimmed_worst_mv"] = calibration.worst(untrimmed) * 1e3
+    out["offset_settled_mean_mv"] = float(np.mean(settled)) * 1e3
+    out["offset_settled_sigma_mv"] = float(np.std(settled)) * 1e3
+    out["offset_settled_p99_mv"] = calibration.percentile_of_magnitude(settled, 99) * 1e3
+    out["offset_settled_worst_mv"] = calibration.worst(settled) * 1e3
+    out["offset_released_mean_mv"] = float(np.mean(released)) * 1e3
+    out["offset_released_sigma_mv"] = float(np.std(released)) * 1e3
     out["offset_trimmed_mean_mv"] = float(np.mean(trimmed)) * 1e3
     out["offset_trimmed_sigma_mv"] = float(np.std(trimmed)) * 1e3
+    out["offset_trimmed_abs_mean_mv"] = float(np.mean(magnitude)) * 1e3
+    out["offset_trimmed_abs_sigma_mv"] = float(np.std(magnitude)) * 1e3
     out["offset_trimmed_p50_mv"] = calibration.percentile_of_magnitude(trimmed, 50) * 1e3
     out["offset_trimmed_p99_mv"] = calibration.percentile_of_magnitude(trimmed, 99) * 1e3
     out["offset_trimmed_worst_mv"] = calibration.worst(trimmed) * 1e3
-    out["code_mean"] = float(np.mean(final))
-    out["code_sigma"] = float(np.std(final))
+    out["code_mean"] = float(np.mean(draws_out["code"]))
+    out["code_sigma"] = float(np.std(draws_out["code"]))
     out["draws"] = draws
-    return out, (untrimmed, trimmed, final)
+    return out, draws_out

@@ -1,5 +1,6 @@
 """The model bench's decks, filled in for one corner."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -192,3 +193,121 @@ def comparator(corner, copies=COMPARATOR_COPIES, steps=BISECTION_STEPS, span=BIS
         lines += [f"let value = (const.low[{copy}] + const.high[{copy}])/2", f'echo "comparator_offset = {copy} $&value"']
     lines += ['echo "undecided = $&const.undecided"', ".endc", ".end"]
     return Deck("comparator.sp", "\n".join(lines) + "\n")
+
+
+# release of cal_reset, timed as cal_fsm does it: cal_short and cal_search fall on a rising clock edge,
+# cal_reset 20.5 cycles later on a falling one; the first 4.5 ns are the bridges' delays and half an edge
+RELEASE_OPEN = 22e-6
+RELEASE_SHORT = RELEASE_OPEN - 20.5e-6
+RELEASE_LAG = 3.5e-9
+RELEASE_BEFORE = (RELEASE_OPEN - 5e-6, RELEASE_OPEN)
+RELEASE_AFTER = (RELEASE_OPEN + 20e-6, RELEASE_OPEN + 30e-6)
+# timer edges 150, 400, 650 and 900 ns after the clock edge that opens cal_reset, as the calibration bench's seeds place them
+RELEASE_POINTS = [150e-9 + 250e-9 * position for position in range(4)]
+TIMER_PERIOD = 20e-6
+DISTURBANCE = ("vspike_rise", "vspike_fall", "vtimer")
+
+
+def release_cases():
+    """(name, timer edge after the opening or None, rising): undisturbed first, then every point and polarity."""
+    cases = [("quiet", None, None)]
+    for rising in (True, False):
+        for point in RELEASE_POINTS:
+            cases.append((f"{'rise' if rising else 'fall'}_{round(point * 1e9)}", point, rising))
+    return cases
+
+
+def disturbance(root):
+    """The calibration fixture's supply disturbance lines and its timer level."""
+    fixture = (Path(root) / "benches" / "fixture_logic.sp").read_text().splitlines()
+    lines = {}
+    for line in fixture:
+        fields = line.split()
+        if fields and fields[0] in DISTURBANCE:
+            lines[fields[0]] = line
+    missing = [name for name in DISTURBANCE if name not in lines]
+    if missing:
+        raise ModelError(f"benches/fixture_logic.sp: no source {' '.join(missing)}")
+    calibration = (Path(root) / "benches" / "calibration.sp").read_text()
+    level = re.search(r"^\.param .*\btimer_level=(\S+)", calibration, re.MULTILINE)
+    if not level:
+        raise ModelError("benches/calibration.sp: no timer_level")
+    return lines, level.group(1)
+
+
+def timer_delay(edge, rising):
+    """Delay of the fixture's timer pulse so that an edge of the given polarity falls at edge."""
+    start = edge if rising else edge - TIMER_PERIOD / 2
+    return start - TIMER_PERIOD * math.floor(start / TIMER_PERIOD)
+
+
+def release(corner, cases, name="release.sp"):
+    """Copies of the channel at code 16 through the release, each on its own supply; the quiet copy has no
+    disturbance, the others the fixture's spikes and timer with a timer edge inside the opening."""
+    root = Path(corner["root"])
+    top = (root / "ip" / "kelsense.sp").read_text()
+    cells = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", top)))
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise ModelError(f"no standard cell netlist {library}")
+    top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
+    sources, level = disturbance(root)
+    vdd = corner["vdd"]
+    edge = lambda time: f"{time:.6g} {vdd!r} {time + 2e-9:.6g} 0"
+
+    lines = head("channel copies through the release of cal_reset", corner)
+    lines += [subcircuits(library, cells), top, ""]
+    lines += [
+        f"vshort short 0 pwl(0 {vdd!r} {edge(RELEASE_SHORT + RELEASE_LAG)})",
+        f"vsearch search 0 pwl(0 {vdd!r} {edge(RELEASE_SHORT + RELEASE_LAG)})",
+        f"vreset reset 0 pwl(0 {vdd!r} {edge(RELEASE_OPEN + RELEASE_LAG)})",
+        f"vhigh high 0 {vdd!r}",
+        "vlow low 0 0",
+        "",
+    ]
+    nodes = ["supply_ramp", "supply_spiked", "supply_cpu", "supply", "vdd"]
+    for copy, (case, point, rising) in enumerate(cases):
+        rename = lambda text: re.sub(rf"\b({'|'.join(nodes + list(DISTURBANCE))})\b", rf"\1_{copy}", text)
+        lines.append(f"* {case}")
+        lines.append(f"vsupply_{copy} supply_ramp_{copy} 0 {vdd!r}")
+        if point is None:
+            lines += [f"vspike_rise_{copy} supply_spiked_{copy} supply_ramp_{copy} 0",
+                      f"vspike_fall_{copy} supply_cpu_{copy} supply_spiked_{copy} 0",
+                      f"vtimer_{copy} supply_{copy} supply_cpu_{copy} 0"]
+        else:
+            delay = timer_delay(RELEASE_OPEN + point, rising)
+            lines += [rename(sources["vspike_rise"]), rename(sources["vspike_fall"]),
+                      rename(sources["vtimer"]).replace("{timer_level}", level).replace("{timer_delay}", f"{delay:.6g}")]
+        lines += [
+            f"rsupply_{copy} supply_{copy} vdd_{copy} 2",
+            f"velectrode_cm_{copy} electrode_n_{copy} 0 {{vdd/2}}",
+            f"velectrode_diff_{copy} electrode_p_{copy} electrode_n_{copy} 50m",
+            f"relectrode_p_{copy} electrode_p_{copy} inp_{copy} 10k",
+            f"relectrode_n_{copy} electrode_n_{copy} inn_{copy} 10k",
+            f"vreference_mid_{copy} reference_mid_{copy} 0 {{vdd/2}}",
+            f"rreference_mid_{copy} reference_mid_{copy} vmid_{copy} 10k",
+            f"creference_mid_{copy} vmid_{copy} 0 10p",
+            f"xadc_{copy} vout_{copy} 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+            f"xdut_{copy} vdd_{copy} 0 inp_{copy} inn_{copy} vout_{copy} vmid_{copy} short reset search low",
+            f"+ high low low low low low cmp_out_{copy} kelsense",
+            f".nodeset v(xdut_{copy}.cmp_raw)=0",
+            "",
+        ]
+    # two whole timer periods for the supply's mean, after the first timer edge of every case
+    supply_window = (RELEASE_OPEN - TIMER_PERIOD / 2 + 1e-6, RELEASE_OPEN + 1.5 * TIMER_PERIOD + 1e-6)
+    stop = max(RELEASE_AFTER[1], supply_window[1])
+    lines += [".option gmin=1e-15", ".option gminfactor=1e3", "", ".control", "set num_threads=1",
+              "save " + " ".join(f"v(vout_{copy}) v(vmid_{copy}) v(vdd_{copy})" for copy in range(len(cases))),
+              f"tran 5n {stop:.6g} 0 50n"]
+    for copy in range(len(cases)):
+        lines += [
+            f"let error_{copy} = v(vout_{copy}) - v(vmid_{copy})",
+            f"meas tran before_{copy} avg error_{copy} from={RELEASE_BEFORE[0]:.6g} to={RELEASE_BEFORE[1]:.6g}",
+            f"meas tran after_{copy} avg error_{copy} from={RELEASE_AFTER[0]:.6g} to={RELEASE_AFTER[1]:.6g}",
+            f"meas tran supply_{copy} avg v(vdd_{copy}) from={supply_window[0]:.6g} to={supply_window[1]:.6g}",
+            f'echo "release_before = {copy} $&before_{copy}"',
+            f'echo "release_after = {copy} $&after_{copy}"',
+            f'echo "release_supply = {copy} $&supply_{copy}"',
+        ]
+    lines += [".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n")

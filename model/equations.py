@@ -29,6 +29,7 @@ def lna_noise_gain(cin, cf, cp):
 
 
 def high_pass_corner(rps, cf):
+    """Corner of a single pseudo-resistor across Cf, without the return through settled."""
     return 1 / (2 * math.pi * rps * cf)
 
 
@@ -36,13 +37,103 @@ def low_pass_corner(gbw, cin, cf, cp):
     return gbw * lna_feedback_factor(cin, cf, cp)
 
 
-def lna_gain(frequency, cin, cf, cp, dc_gain, gbw, rps):
-    """Complex gain Cin/Cf with the pseudo-resistor's high-pass and the amplifier's finite loop gain."""
+def feedback_admittance(frequency, cf, settled_rate, return_rate):
+    """Admittance from out to inv through the low-pass pair, settled and the feedback pseudo-resistor.
+
+    With Glp from out to settled, Cs on settled and Gps from settled to inv, this is Gps Glp/(Glp + Gps + s Cs),
+    written as Cf b/(s + z) with z = (Glp + Gps)/Cs and b = Gps Glp/(Cf Cs).
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return cf * return_rate / (s + settled_rate)
+
+
+def high_pass_shape(frequency, cin, cf, cp, settled_rate, return_rate, reference_rate):
+    """Low-frequency shape of the lna, 1 in the band.
+
+    The input drives inp with inn held, as the benches do. The reference side is a first-order high-pass at
+    reference_rate (its pseudo-resistor against Cin + Cf + Cp), and the feedback side is the non-inverting gain
+    1 + s (Cin + Cp)/(s Cf + Y), with Y from feedback_admittance, normalised to its value in the band.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    ratio = (cin + cf + cp) / cf
+    return (s / (s + reference_rate) * (s * s + settled_rate * s + return_rate / ratio)
+            / (s * s + settled_rate * s + return_rate))
+
+
+def lna_gain(frequency, cin, cf, cp, dc_gain, gbw, settled_rate, return_rate, reference_rate):
+    """Complex gain Cin/Cf with the high-pass of the feedback network and the amplifier's finite loop gain."""
     frequency = np.asarray(frequency, dtype=float)
     beta = lna_feedback_factor(cin, cf, cp)
-    ratio = 1j * frequency / high_pass_corner(rps, cf)
+    shape = high_pass_shape(frequency, cin, cf, cp, settled_rate, return_rate, reference_rate)
     loop = 1 + 1 / (dc_gain * beta) + 1j * frequency / (gbw * beta)
-    return cin / cf * ratio / (1 + ratio) / loop
+    return cin / cf * shape / loop
+
+
+def corner_rising(frequency, magnitude, reference):
+    """First frequency at which magnitude rises through reference/sqrt(2), interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    level = np.log(np.asarray(magnitude, dtype=float) / (reference / math.sqrt(2)))
+    rises = np.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
+    if len(rises) == 0:
+        raise ModelError("the gain never rises through its -3 dB level")
+    index = rises[0]
+    share = -level[index] / (level[index + 1] - level[index])
+    return float(math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index])))
+
+
+def release_decay(settled_rate, return_rate):
+    """Time constant of the slower pole of the feedback network, with which charge held on Cf decays."""
+    poles = np.roots([1.0, settled_rate, return_rate])
+    return float(1 / np.min(np.abs(poles.real)))
+
+
+def fit_high_pass(frequency, response, cin, cf, cp, starts=(0.1, 3.0, 100.0), iterations=300):
+    """Least-squares fit of high_pass_shape to a measured response normalised in the band, in log magnitude
+    and phase, from a grid of starting points. Returns (settled_rate, return_rate, reference_rate, largest
+    relative error)."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 6 or frequency.shape != response.shape or np.any(response == 0):
+        raise ModelError("a high-pass fit needs at least six nonzero points")
+
+    def residual(logs):
+        rates = np.exp(logs)
+        difference = np.log(high_pass_shape(frequency, cin, cf, cp, *rates)) - np.log(response)
+        return np.concatenate([difference.real, difference.imag])
+
+    best = None
+    with np.errstate(all="ignore"):
+        for start in ((a, b, c) for a in starts for b in starts for c in starts):
+            logs = np.log(np.array(start, dtype=float))
+            error = residual(logs)
+            cost = error @ error
+            damping = 1e-3
+            for _ in range(iterations):
+                jacobian = np.empty((error.size, 3))
+                for k in range(3):
+                    moved = logs.copy()
+                    moved[k] += 1e-6
+                    jacobian[:, k] = (residual(moved) - error) / 1e-6
+                normal = jacobian.T @ jacobian
+                if not np.all(np.isfinite(normal)):
+                    break
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(3), -jacobian.T @ error)
+                trial = residual(logs + step)
+                trial_cost = trial @ trial
+                if np.isfinite(trial_cost) and trial_cost < cost:
+                    logs, error, cost = logs + step, trial, trial_cost
+                    damping /= 3
+                else:
+                    damping *= 5
+                if np.max(np.abs(step)) < 1e-10 or damping > 1e12:
+                    break
+            if np.isfinite(cost) and (best is None or cost < best[1]):
+                best = (logs, cost)
+    if best is None:
+        raise ModelError("the high-pass fit did not converge")
+    rates = np.exp(best[0])
+    largest = float(np.max(np.abs(high_pass_shape(frequency, cin, cf, cp, *rates) / response - 1)))
+    return float(rates[0]), float(rates[1]), float(rates[2]), largest
 
 
 # stage 2: non-inverting, R2 to the output, R1 to vcm and R3 to ground

@@ -12,6 +12,7 @@ SCHEMA = {
     "lna": {
         "cin": (), "cf": (), "cp": (), "dc_gain": (), "gbw": (), "reset_gbw": (),
         "rps_feedback": (), "rps_reference": (), "supply_1k": (), "reset_offset": ("any",),
+        "settled_rate": (), "return_rate": (), "reference_rate": (),
     },
     "amplifier_noise": {"white": (), "flicker": ("any",), "exponent": ()},
     "stage2": {"r1": (), "r2": (), "r3": (), "dc_gain": (), "gbw": (), "supply_1k": ()},
@@ -25,6 +26,7 @@ SCHEMA = {
     },
     "comparator": {"offset_mean": ("any",), "offset_sigma": (), "noise_sigma": ()},
     "transistor": {"channel_noise": ()},
+    "release": {"quiet": ("any",), "disturbed": (8,), "supply_shift": ("any",)},
 }
 
 

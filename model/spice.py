@@ -92,6 +92,29 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def read_response(path):
+    """A complex wrdata file: frequency and the real and imaginary parts of one vector, with its header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no response file {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 5:
+        raise ModelError(f"{path}: too few rows")
+    names = lines[0].split()
+    if len(names) != 3 or names[0] != "frequency" or names[1] != names[2]:
+        raise ModelError(f"{path}: header is not 'frequency NAME NAME' of one complex vector")
+    rows = []
+    for number_line, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 3:
+            raise ModelError(f"{path}:{number_line}: expected three columns")
+        rows.append([number(field, f"{path}:{number_line}") for field in fields])
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: frequencies do not rise")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def check_log(stderr_text, where):
     """ngspice reports failed analyses and measures on stderr without a failing exit status."""
     for line in stderr_text.splitlines():

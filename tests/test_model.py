@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import ModelError, calibration, channel, parameters, spice
+from model import ModelError, calibration, channel, decks, parameters, spice
 from model import equations as eq
-from model.bench import lna_capacitors
+from model.bench import lna_capacitors, release_steps, write_draws
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -18,7 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_lna_gain_is_cin_over_cf_less_its_loop_error():
     cin, cf, cp = 20e-12, 0.5e-12, 2e-12
     beta = cf / (cin + cf + cp)
-    gain = eq.lna_gain(1e3, cin, cf, cp, dc_gain=1e4, gbw=1e12, rps=1e15)
+    gain = eq.lna_gain(1e3, cin, cf, cp, dc_gain=1e4, gbw=1e12, settled_rate=1e6, return_rate=1e-3, reference_rate=1e-6)
     assert abs(gain) == pytest.approx(40 / (1 + 1 / (1e4 * beta)), rel=1e-4)
     assert abs(gain) == pytest.approx(39.822, abs=0.01)
 
@@ -29,9 +29,11 @@ def test_lna_gain_falls_3_db_at_each_corner():
     low = eq.low_pass_corner(gbw, cin, cf, cp)
     assert high == pytest.approx(1 / (2 * math.pi * 0.5), rel=1e-9)
     assert low == pytest.approx(25e3, rel=1e-9)
-    middle = abs(eq.lna_gain(math.sqrt(high * low), cin, cf, cp, 1e9, gbw, rps))
+    # a stiff low-pass pair leaves the pseudo-resistor alone across Cf: b/z = 1/(Rps Cf)
+    network = (1e7, 1e7 / (rps * cf), 1e-9)
+    middle = abs(eq.lna_gain(math.sqrt(high * low), cin, cf, cp, 1e9, gbw, *network))
     for frequency in (high, low):
-        assert abs(eq.lna_gain(frequency, cin, cf, cp, 1e9, gbw, rps)) / middle == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+        assert abs(eq.lna_gain(frequency, cin, cf, cp, 1e9, gbw, *network)) / middle == pytest.approx(1 / math.sqrt(2), rel=3e-3)
 
 
 def test_stage2_gain_and_rest_level():
@@ -189,7 +191,8 @@ def known_parameters():
     return {
         "corner": {"name": "tt_1v80_27c", "vdd": 1.8, "temp": 27.0},
         "lna": {"cin": 20e-12, "cf": 0.5e-12, "cp": 2e-12, "dc_gain": 7e4, "gbw": 1.6e6, "reset_gbw": 4e5,
-                "rps_feedback": 1.5e12, "rps_reference": 1.5e12, "supply_1k": 3.5e-3, "reset_offset": -0.5e-3},
+                "rps_feedback": 1.5e12, "rps_reference": 1.5e12, "supply_1k": 3.5e-3, "reset_offset": -0.5e-3,
+                "settled_rate": 66.4, "return_rate": 91.85, "reference_rate": 0.0314},
         "amplifier_noise": {"white": 6e-16, "flicker": 1.2e-12, "exponent": 1.0},
         "stage2": {"r1": 125e3, "r2": 400e3, "r3": 500e3, "dc_gain": 6e3, "gbw": 4.5e5, "supply_1k": 2e-4},
         "stage2_noise": {"white": 1e-14, "flicker": 1e-12, "exponent": 1.0},
@@ -202,6 +205,7 @@ def known_parameters():
                      "dac_covariance": covariance},
         "comparator": {"offset_mean": 0.0, "offset_sigma": 0.9e-3, "noise_sigma": 0.1e-3},
         "transistor": {"channel_noise": 3.8e-6},
+        "release": {"quiet": 0.0, "disturbed": [0.0] * 8, "supply_shift": 0.0},
     }
 
 
@@ -243,7 +247,8 @@ def test_bad_parameters_fail(tmp_path, section, key, value, message):
 
 
 def test_model_on_known_parameters():
-    figures, (untrimmed, trimmed, final) = channel.figures(known_parameters(), draws=4000, seed=1)
+    figures, draws = channel.figures(known_parameters(), draws=4000, seed=1)
+    untrimmed, trimmed = draws["untrimmed"], draws["trimmed"]
     assert figures["gain_db"] == pytest.approx(20 * math.log10(200), abs=0.1)
     assert figures["trim_step_mv"] == pytest.approx(4.5, abs=1e-6)
     assert figures["half_step_mv"] == pytest.approx(2.25, abs=1e-6)
@@ -312,3 +317,174 @@ def test_capacitors_of_the_extracted_lna():
 def test_schematic_lna_is_refused():
     with pytest.raises(ModelError, match="extracted"):
         lna_capacitors(CASES / "model_lna_schematic.spice")
+
+
+# high-pass through settled and the low-pass pair
+
+def test_network_with_a_stiff_low_pass_pair_is_one_pseudo_resistor():
+    # Glp far above Gps: z large and b/z = Gps/Cf = 1/(1e12 * 0.5 pF) = 2 rad/s, a corner of 0.318 Hz
+    cin, cf, cp = 20e-12, 0.5e-12, 2e-12
+    frequency = np.geomspace(0.01, 100, 4001)
+    shape = np.abs(eq.high_pass_shape(frequency, cin, cf, cp, 1e6, 2e6, 1e-6))
+    assert eq.corner_rising(frequency, shape, shape[-1]) == pytest.approx(1 / math.pi, rel=0.01)
+    assert eq.release_decay(1e6, 2e6) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_weak_low_pass_pair_rings_with_cf_and_settled():
+    # z = 2 and b = 100: a pole pair at 10 rad/s with a damping of 0.1 lifts the gain near 5 times there
+    shape = eq.high_pass_shape(10 / (2 * math.pi), 20e-12, 0.5e-12, 2e-12, 2.0, 100.0, 1e-6)
+    assert abs(shape) == pytest.approx(abs(-100 + 100 / 45 + 20j) / 20, rel=1e-4)
+    assert abs(shape) == pytest.approx(4.99, abs=0.02)
+    assert eq.release_decay(2.0, 100.0) == pytest.approx(1.0)
+    assert eq.release_decay(11.0, 10.0) == pytest.approx(1.0)
+
+
+def test_feedback_admittance_is_the_series_conductance_at_dc():
+    # Glp = Gps = 1e-11 S and Cs = 2.5 pF: z = 8, b = 80, 5e-12 S at dc and 1/(j w Cs) beyond z
+    cf = 0.5e-12
+    assert abs(eq.feedback_admittance(0.0, cf, 8.0, 80.0)) == pytest.approx(5e-12)
+    high = eq.feedback_admittance(1e3, cf, 8.0, 80.0)
+    assert high == pytest.approx(1e-22 / (2j * math.pi * 1e3 * 2.5e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("rates", [(66.4, 91.85, 0.0314), (130.9, 1344.0, 0.275)])
+def test_high_pass_fit_recovers_its_rates(rates):
+    cin, cf, cp = 20.9e-12, 0.53e-12, 2.1e-12
+    frequency = np.geomspace(0.01, 100, 81)
+    response = eq.high_pass_shape(frequency, cin, cf, cp, *rates)
+    settled_rate, return_rate, reference_rate, error = eq.fit_high_pass(frequency, response, cin, cf, cp)
+    assert (settled_rate, return_rate, reference_rate) == pytest.approx(rates, rel=0.01)
+    assert error < 1e-3
+
+
+def test_high_pass_fit_refuses_too_few_or_zero_points():
+    with pytest.raises(ModelError, match="six"):
+        eq.fit_high_pass(np.geomspace(0.1, 10, 4), np.ones(4), 20e-12, 0.5e-12, 2e-12)
+    response = np.ones(10, dtype=complex)
+    response[3] = 0
+    with pytest.raises(ModelError, match="six"):
+        eq.fit_high_pass(np.geomspace(0.1, 10, 10), response, 20e-12, 0.5e-12, 2e-12)
+
+
+def test_corner_rising_and_a_gain_that_never_rises():
+    frequency = np.geomspace(0.01, 100, 2001)
+    first_order = np.abs(1j * frequency / (0.5 + 1j * frequency))
+    assert eq.corner_rising(frequency, first_order, 1.0) == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(ModelError, match="never rises"):
+        eq.corner_rising(frequency, np.ones_like(frequency), 1.0)
+
+
+def test_model_corner_at_tt_and_ff_rates():
+    p = known_parameters()
+    assert channel.figures(p, draws=200, seed=1)[0]["hp_corner_hz"] == pytest.approx(0.216, rel=0.05)
+    p["lna"].update(settled_rate=130.9, return_rate=1344.0, reference_rate=0.275)
+    figures = channel.figures(p, draws=200, seed=1)[0]
+    assert figures["hp_corner_hz"] == pytest.approx(1.52, rel=0.05)
+    assert figures["frozen_decay_s"] == pytest.approx(0.089, rel=0.05)
+
+
+def test_response_file(tmp_path):
+    path = tmp_path / "response.txt"
+    path.write_text(" frequency v(out_l) v(out_l)\n" + "".join(f" {f} {f} {2 * f}\n" for f in (0.01, 0.1, 1, 10, 100)))
+    frequency, response = spice.read_response(path)
+    assert response[2] == pytest.approx(1 + 2j)
+    path.write_text(" frequency v(out_l)\n" + "".join(f" {f} {f}\n" for f in (0.01, 0.1, 1, 10, 100)))
+    with pytest.raises(ModelError, match="complex"):
+        spice.read_response(path)
+    path.write_text(" frequency v(out_l) v(out_l)\n" + "".join(f" {f} {f} x\n" for f in (0.01, 0.1, 1, 10, 100)))
+    with pytest.raises(ModelError, match="unreadable"):
+        spice.read_response(path)
+    with pytest.raises(ModelError, match="no response"):
+        spice.read_response(tmp_path / "absent.txt")
+
+
+# release of cal_reset
+
+def test_worse_keeps_the_larger_magnitude_in_both_orders():
+    first, second = np.array([3e-3, -1e-3, -5e-3]), np.array([-2e-3, 4e-3, 4e-3])
+    assert calibration.worse(first, second).tolist() == pytest.approx([3e-3, 4e-3, -5e-3])
+    assert calibration.worse(second, first).tolist() == pytest.approx([3e-3, 4e-3, -5e-3])
+    with pytest.raises(ModelError):
+        calibration.worse(first, second[:2])
+
+
+def test_timer_edge_of_each_polarity_lands_in_the_opening():
+    # 22.15 us: a rising edge starts the pulse there, a falling one ends the pulse that started 10 us before
+    assert decks.timer_delay(22.15e-6, True) == pytest.approx(2.15e-6)
+    assert decks.timer_delay(22.15e-6, False) == pytest.approx(12.15e-6)
+    cases = decks.release_cases()
+    assert cases[0] == ("quiet", None, None)
+    assert [name for name, _, _ in cases[1:]] == ["rise_150", "rise_400", "rise_650", "rise_900",
+                                                  "fall_150", "fall_400", "fall_650", "fall_900"]
+
+
+def test_release_deck_without_the_fixture_disturbance_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture_logic.sp").write_text("vspike_rise a b pulse(0 -16m 0.5u 2n 30n 1p 1u)\n")
+    (tmp_path / "benches" / "calibration.sp").write_text(".param timer_level=10m\n")
+    with pytest.raises(ModelError, match="vspike_fall vtimer"):
+        decks.disturbance(tmp_path)
+
+
+def release_outputs(quiet=-6e-3, step=-10e-3):
+    outputs = {}
+    for index, (name, point, rising) in enumerate(decks.release_cases()):
+        after = quiet if point is None else step + index * 1e-3
+        supply = 1.8 if point is None else 1.8046
+        text = f"release_before = 0 -0.004\nrelease_after = 0 {-0.004 + after}\nrelease_supply = 0 {supply}\n"
+        outputs[f"release_{name}.sp"] = spice.read_figures(text)
+    return outputs
+
+
+def test_release_steps_from_the_decks():
+    release = release_steps(release_outputs())
+    assert release["quiet"] == pytest.approx(-6e-3)
+    assert release["disturbed"] == pytest.approx([-10e-3 + index * 1e-3 for index in range(1, 9)])
+    assert release["supply_shift"] == pytest.approx(4.6e-3)
+    outputs = release_outputs()
+    del outputs["release_fall_650.sp"]
+    with pytest.raises(ModelError, match="release_fall_650.sp: not run"):
+        release_steps(outputs)
+    outputs = release_outputs()
+    outputs["release_rise_150.sp"] = spice.read_figures("release_before = 0 -0.004\nrelease_supply = 0 1.8\n")
+    with pytest.raises(ModelError, match="release_after"):
+        release_steps(outputs)
+
+
+def test_release_moves_the_offset_after_trim():
+    p = known_parameters()
+    base = channel.offsets(p, draws=2000, seed=3)
+    assert np.array_equal(base["trimmed"], base["settled"])
+    p["release"]["disturbed"] = [-30e-3] * 8
+    moved = channel.offsets(p, draws=2000, seed=3)
+    assert moved["released"] == pytest.approx(base["settled"] - 30e-3)
+    assert moved["trimmed"] == pytest.approx(moved["released"])
+    assert calibration.yield_share(moved["trimmed"], channel.OFFSET_LIMIT) < 1
+    p["release"]["disturbed"] = [-30e-3, 0, 0, 0, 0, 0, 0, 0]
+    share = channel.figures(p, draws=8000, seed=3)[0]["cal_yield_pct"]
+    assert share == pytest.approx(100 * 7 / 8, abs=1.5)
+
+
+def test_supply_mean_raises_the_untrimmed_offset():
+    # 4.6 mV on the supply's mean moves vcm by 5/18 of it and vout by 1.8 times that, 2.3 mV
+    p = known_parameters()
+    base = channel.offsets(p, draws=2000, seed=3)["untrimmed"]
+    p["release"]["supply_shift"] = 4.6e-3
+    shifted = channel.offsets(p, draws=2000, seed=3)["untrimmed"]
+    assert np.mean(shifted - base) == pytest.approx(1.8 * 0.5002 / 1.8 * 4.6e-3, rel=1e-3)
+    assert np.mean(shifted - base) == pytest.approx(2.3e-3, abs=0.01e-3)
+
+
+def test_draws_file(tmp_path):
+    p = known_parameters()
+    p["release"]["disturbed"] = [-10e-3 + bit * 1e-3 for bit in range(8)]
+    draws = channel.offsets(p, draws=50, seed=3)
+    path = tmp_path / "draws.csv"
+    write_draws(path, draws)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,code,release_case"
+    assert len(lines) == 51
+    fields = lines[1].split(",")
+    assert float(fields[1]) == pytest.approx(draws["untrimmed"][0] * 1e3, abs=1e-4)
+    assert float(fields[4]) == pytest.approx(draws["trimmed"][0] * 1e3, abs=1e-4)
+    assert fields[6] == decks.release_cases()[1 + draws["case"][0]][0]

@@ -152,6 +152,7 @@ wrdata vcm_noise.txt onoise_spectrum
 alter vdiff_l ac = 1
 ac dec 20 0.01 1meg
 let lna_gain = mag(v(out_l))
+wrdata lna_response.txt v(out_l)
 meas ac lna_gain_1k find lna_gain at=1k
 let lna_half = lna_gain_1k/sqrt(2)
 meas ac lna_hp_hz when lna_gain=lna_half rise=1
