@@ -127,6 +127,20 @@ xp_lp_gate lp_gate ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=
 * gm/ID 26, 43 pA: replica
 xn_lp_replica lp_gate lp_gate middle_copy middle_copy sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* deep n-well under the middle and middle_copy wells
+* A pfet follower of middle drives the deep n-well and its n-well ring (middle_dnw), so that the 126 fF
+* of the middle well to it carries no signal and the low-pass pair stays symmetric. The follower's gm
+* carries the deep n-well's own capacitance to the substrate, about 0.2 pF in the extraction, with about
+* 1 % of the swing left across the well junction at 5 kHz. middle_dnw sits 0.7 to 0.9 V above middle.
+* gm/ID 26, 16 nA: a third of xn_ps_1
+xn_dnw_sink dnw_bias ps_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 20, 16 nA, about 0.1 V of headroom for the source below
+xp_dnw_diode dnw_bias dnw_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gm/ID 20, 32 nA, two units against one
+xp_dnw_source middle_dnw dnw_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
+* gm/ID 20, 32 nA, gm 0.64 uS, in its own n-well at middle_dnw
+xp_dnw_follower vss middle middle_dnw middle_dnw sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * pseudo-resistor gate bias
 * The replica carries 21 pA with its source at vcm, and the pseudo-resistors share its gate, so their
 * resistance stays near UT over a fixed fraction of the ib current at every corner.

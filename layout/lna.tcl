@@ -649,7 +649,8 @@ row_device sink_a n 0.5 20 1 187.1 {follower_sink ps_1 pseudo_gate}
 row_device sink_b n 0.5 20 1 210.1 {vss ps_1 follower_sink}
 row_device lp_sink n 0.5 20 1 233.1 {vss ps_1 middle_copy}
 
-# isolated p-wells: deep n-well 1.03 um beyond the holes and n-well over the rest of it, with an n-tap ring on vdd
+# isolated p-wells: deep n-well 1.03 um beyond the holes and n-well over the rest of it, with an n-tap ring
+# that the caller ties (vdd, or middle_dnw under the low-pass pair)
 proc isolated_well {x1 y1 x2 y2 {holes {}}} {
     set d1 [expr {$x1-1.03}]; set e1 [expr {$y1-1.03}]; set d2 [expr {$x2+1.03}]; set e2 [expr {$y2+1.03}]
     rect dnwell $d1 $e1 $d2 $e2
@@ -868,9 +869,6 @@ link lp_gate -39.5 141.0
 via via1 $ring_left $copy_y
 hwire metal2 $copy_y -39.5 $ring_left 0.32
 link middle_copy -39.5 $copy_y
-# deep n-well ring to vdd
-stack -15.0 [lindex $middle_ring 1] 1 4
-vwire metal4 -13.6 $vdd_y [lindex $middle_ring 1] 1.0
 
 # pfet follower of middle and its diode copy on middle_copy, ABBA in one n-well at lp_feed
 set pair_cell [device pfet_01v8 w 1 l 4 nf 4 guard 0]
@@ -912,6 +910,84 @@ foreach s {-1 1} {
 hwire metal3 $drain_y [expr {$xp-10.2}] [expr {$xp+8.78}] 0.4
 via via3 [expr {$xp-10.0}] $drain_y
 link4 vss [expr {$xp-9.8}] $drain_y
+
+# deep n-well driver above the follower pair: follower in its own n-well at middle_dnw, then the bias sink
+# and the source mirror in an n-well at vdd, all on one axis with the pair
+set xd $xp
+set yf 163.5
+set ys 182.0
+set yc 200.0
+set dnw_x -7.0
+set vss_x -27.5
+set ps_1_x -30.0
+set bias_x -22.0
+
+# follower, two 6/1 fingers with the drain in the middle
+place dnw_follower [device pfet_01v8 w 6 l 1 nf 2 guard 0] $xd $yf
+tap_ring nsc nsd [expr {$xd-5.0}] [expr {$yf-5.5}] [expr {$xd+5.0}] [expr {$yf+5.5}]
+rect nwell [expr {$xd-6.2}] [expr {$yf-6.7}] [expr {$xd+6.2}] [expr {$yf+6.7}]
+# gate from middle, up from its strap to the follower pair
+hwire metal1 [expr {$yf-3.32}] [expr {$xd-1.0}] [expr {$xd+1.0}] 0.23
+via via1 $xd [expr {$yf-3.32}]
+vwire metal2 $xd [expr {$yp+0.82}] [expr {$yf-3.32}] 0.32
+# sources and the well on middle_dnw, east to the deep n-well ring
+foreach s {-1 1} { via via1 [expr {$xd+$s*1.29}] [expr {$yf+1.5}] }
+via via1 [expr {$xd-4.55}] [expr {$yf+1.5}]
+hwire metal2 [expr {$yf+1.5}] [expr {$xd-4.55}] [expr {$dnw_x+0.2}] 0.4
+via via2 $dnw_x [expr {$yf+1.5}]
+set dnw_top [lindex $middle_ring 3]
+via via1 $dnw_x $dnw_top
+vwire metal2 $dnw_x $dnw_top [expr {$dnw_top+0.82}] 0.32
+via via2 $dnw_x [expr {$dnw_top+0.82}]
+vwire metal3 $dnw_x [expr {$dnw_top+0.82}] [expr {$yc+0.75}] 0.4
+# drain west to vss, which rises from the follower pair's drain line
+via via1 $xd [expr {$yf-1.5}]
+hwire metal2 [expr {$yf-1.5}] [expr {$vss_x-0.2}] $xd 0.4
+via via2 $vss_x [expr {$yf-1.5}]
+vwire metal3 $vss_x $drain_y 213.4 0.4
+via via3 $vss_x 213.4
+link4 vss $vss_x 213.4
+
+# bias sink from ps_1, two 5/1 fingers
+place dnw_sink [device nfet_01v8 w 5 l 1 nf 2 guard 0] $xd $ys
+tap_ring psc psd [expr {$xd-5.0}] [expr {$ys-5.0}] [expr {$xd+5.0}] [expr {$ys+5.0}]
+foreach s {-1 1} { via via1 [expr {$xd+$s*1.29}] [expr {$ys-1.25}] }
+via via1 [expr {$xd-4.55}] [expr {$ys-1.25}]
+hwire metal2 [expr {$ys-1.25}] [expr {$vss_x-0.2}] [expr {$xd+1.49}] 0.4
+via via2 $vss_x [expr {$ys-1.25}]
+hwire metal1 [expr {$ys+2.775}] [expr {$xd-1.0}] [expr {$xd+1.0}] 0.23
+via via1 [expr {$xd+0.645}] [expr {$ys+2.775}]
+hwire metal2 [expr {$ys+2.775}] [expr {$ps_1_x-0.2}] [expr {$xd+0.645}] 0.32
+via via2 $ps_1_x [expr {$ys+2.775}]
+vwire metal3 $ps_1_x [expr {$ys+2.775}] 212.2 0.4
+via via3 $ps_1_x 212.2
+link4 ps_1 $ps_1_x 212.2
+via via1 $xd [expr {$ys+1.25}]
+hwire metal2 [expr {$ys+1.25}] [expr {$bias_x-0.2}] $xd 0.4
+via via2 $bias_x [expr {$ys+1.25}]
+
+# source mirror, six 3/1 fingers sharing the gate: drains middle_dnw, dnw_bias, middle_dnw from the west
+place dnw_mirror [device pfet_01v8 w 3 l 1 nf 6 guard 0] $xd $yc
+tap_ring nsc nsd [expr {$xd-6.2}] [expr {$yc-4.0}] [expr {$xd+6.2}] [expr {$yc+4.0}]
+rect nwell [expr {$xd-7.4}] [expr {$yc-5.2}] [expr {$xd+7.4}] [expr {$yc+5.2}]
+foreach i {0 2 4 6} { via via1 [expr {$xd+($i-3)*1.29}] [expr {$yc-0.75}] }
+via via1 [expr {$xd+5.75}] [expr {$yc-0.75}]
+hwire metal2 [expr {$yc-0.75}] [expr {$xd-3.87}] -11.8 0.4
+foreach i {1 5} { via via1 [expr {$xd+($i-3)*1.29}] [expr {$yc+0.75}] }
+hwire metal2 [expr {$yc+0.75}] [expr {$xd-2.58}] [expr {$dnw_x+0.2}] 0.4
+via via2 $dnw_x [expr {$yc+0.75}]
+# diode: the middle drain to the gate strap
+hwire metal1 [expr {$yc+1.82}] [expr {$xd-3.225}] [expr {$xd+3.225}] 0.23
+rect metal1 [expr {$xd-0.115}] [expr {$yc+0.5}] [expr {$xd+0.115}] [expr {$yc+1.82}]
+via via1 [expr {$xd-1.3}] [expr {$yc+1.82}]
+hwire metal2 [expr {$yc+1.82}] [expr {$bias_x-0.2}] [expr {$xd-1.3}] 0.32
+via via2 $bias_x [expr {$yc+1.82}]
+vwire metal3 $bias_x [expr {$ys+1.25}] [expr {$yc+1.82}] 0.4
+# sources and the well to vdd
+via via2 -12.0 [expr {$yc-0.75}]
+vwire metal3 -12.0 [expr {$yc-0.75}] 211.0 0.4
+via via3 -12.0 211.0
+link4 vdd -12.0 211.0
 
 # pseudo_gate capacitor, top plate west on metal5 to the channel, bottom plate on vcm
 set pg_cap_x -55.0
