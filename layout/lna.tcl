@@ -861,7 +861,7 @@ hwire metal1 $copy_y [expr {$ring_left+0.1}] [expr {$xm-10.03}] 0.23
 rect metal1 [expr {$xm+9.9}] [expr {$copy_y+0.6}] [expr {$xm+10.26}] [expr {$copy_y+1.14}]
 via via1 [expr {$xm-4.0}] [expr {$copy_y+1.025}]
 vwire metal2 [expr {$xm-4.0}] [expr {[lp_y 1]+1.025}] 141.0 0.32
-hwire metal2 141.0 -34.16 [expr {$xm-4.0}] 0.32
+stack [expr {$xm-4.0}] 141.0 2 4
 
 # pfet follower of middle and its diode copy on middle_copy, ABBA in one n-well at middle_dnw
 set pair_cell [device pfet_01v8 w 1 l 4 nf 4 guard 0]
@@ -970,7 +970,8 @@ set feed_cell [device pfet_01v8 w 2 l 4 nf 4 guard 0]
 set gate_cell [device pfet_01v8 w 2 l 4 nf 2 guard 0]
 set ps_2_x -10.3
 set feed_x [expr {$xp-13.0}]
-set lp_gate_x -34.0
+# lp_gate rises on metal4 over the wells at middle_dnw, clear of the substrate
+set lp_gate_x -22.6
 foreach {name row} {lp_feed_a 185.0 lp_gate 190.0 lp_feed_b 195.0} {
     set nf [expr {$name eq "lp_gate" ? 2 : 4}]
     place $name [expr {$nf == 2 ? $gate_cell : $feed_cell}] $xd $row
@@ -984,7 +985,7 @@ foreach {name row} {lp_feed_a 185.0 lp_gate 190.0 lp_feed_b 195.0} {
     hwire metal1 [expr {$row+1.32}] [expr {$first+0.3}] [expr {$ps_2_x+0.16}] 0.23
     via via1 $ps_2_x [expr {$row+1.32}]
     if {$nf == 2} {
-        hwire metal2 [expr {$row+0.5}] [expr {$lp_gate_x-0.16}] $xd 0.4
+        hwire metal2 [expr {$row+0.5}] [expr {$lp_gate_x-0.2}] $xd 0.4
     } else {
         hwire metal2 [expr {$row+0.5}] [expr {$feed_x-0.2}] [expr {$first+3*4.29}] 0.4
         via via2 $feed_x [expr {$row+0.5}]
@@ -998,7 +999,10 @@ vwire metal3 $ps_2_x 196.9 234.6 0.4
 via via3 $ps_2_x 234.6
 link4 ps_2 $ps_2_x 234.6
 vwire metal3 $feed_x $bridge_y 195.5 0.4
-vwire metal2 $lp_gate_x 141.0 190.5 0.32
+vwire metal4 [expr {$xm-3.3}] 141.0 190.5 0.4
+via via3 [expr {$xm-3.3}] 190.5
+hwire metal3 190.5 [expr {$xm-3.5}] [expr {$lp_gate_x+0.2}] 0.4
+via via2 $lp_gate_x 190.5
 # the ring and the sources to vdd
 via via1 -12.0 198.55
 vwire metal2 -12.0 198.55 199.3 0.32
