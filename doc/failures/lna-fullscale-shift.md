@@ -48,4 +48,26 @@ The leakage of the middle and settled wells to the deep n-well is not in these r
 
 With the LNA drawn and extracted (second layout pass) the shift is +93 mV at tt_1v80_27c, +100 mV at ss_1v70_0c and +147 mV at ff_1v90_70c without mismatch, and over 30 seeds the worst is 123, 135 and 186 mV (doc/records/mismatch.txt). The cause is the capacitance of the middle well to its deep n-well at vdd, 126 fF in the extraction. The pair's two halves have about 2.4e9 ohm each, so at 200 Hz that capacitance holds middle back from the centre of out and settled, and the halves no longer carry equal and opposite currents. Adding 126 fF from middle to vdd in the schematic moves the shift at tt_1v80_27c from +7 to +71 mV, which confirms it.
 
-The remedy is to drive the deep n-well under the middle well from a follower of middle (the pfet follower's node lp_feed already follows it), so that the well junction sees no signal, with enough current in the follower to carry the deep n-well's own capacitance to the substrate at 5 kHz. A smaller well helps in proportion. Neither is done, and fullscale_shift stays listed as missed. The earlier concern about well leakage is not borne out by the kit's model: its p-well to deep n-well diode reverse-biased by 1.4 V at ff_1v90_70c conducts less than 1e-18 A in 100 um2 once gmin is lowered to 1e-18 S.
+The remedy is to drive the deep n-well under the middle well from a follower of middle (the pfet follower's node lp_feed already follows it), so that the well junction sees no signal, with enough current in the follower to carry the deep n-well's own capacitance to the substrate at 5 kHz. A smaller well helps in proportion. The follower is described in the next section. The earlier concern about well leakage is not borne out by the kit's model: its p-well to deep n-well diode reverse-biased by 1.4 V at ff_1v90_70c conducts less than 1e-18 A in 100 um2 once gmin is lowered to 1e-18 S.
+
+## Deep n-well driven from middle
+
+The deep n-well under the middle and middle_copy wells, with its n-well ring, is now a node of its own (middle_dnw), driven by a pfet follower of middle (xp_dnw_follower, 32 nA, gm 0.64 uS) in an n-well at its source. The follower's current comes from a pfet mirror (xp_dnw_diode, xp_dnw_source) fed by a third of ps_1, and together they add 48 nA to the supply current. middle_dnw sits 0.87 V above middle at ss_1v70_0c and 0.71 V at ff_1v90_70c, so the well junction stays reverse-biased. The extraction gives middle_dnw 0.24 pF to the substrate. A schematic test with that load and the 126 fF of the middle well leaves 0.5 % of middle's swing across the well junction at 200 Hz and 1.3 % at 5 kHz (ss_1v70_0c).
+
+With the follower alone the shift fell to +24.5 mV at tt_1v80_27c and +42.3 mV at ff_1v90_70c. Runs on copies of the extracted netlist with chosen capacitors removed traced most of the rest to the gate bias chain of the low-pass pair. With no capacitance from lp_feed, lp_gate and middle_copy to fixed nodes the shift at tt_1v80_27c was +6.9 mV. Of that chain, lp_feed had 35 fF to the substrate through the n-well of the follower pair (8 mV of the shift), and lp_gate and middle_copy had 23 fF through their wiring to the sources in the west column (11.5 mV). Three layout changes followed. The follower pair's n-well moved to middle_dnw, 0.1 V above lp_feed. The three sources (xp_lp_feed, xp_lp_gate, xn_lp_sink) are drawn beside the follower pair. lp_gate rises to its source on metal4 over the wells at middle_dnw. That leaves about 20 fF from the chain to fixed nodes, of which 2 fF is lp_gate to out.
+
+The figures below are from the extracted LNA with the other blocks on the schematic, and come from `signoff sim signoff/kelsense.toml BENCH --corner CORNER` (calibration with `--samples 0`). Stability is a schematic run. The earlier figures are those of the README table for the layout with the deep n-well at vdd, except the offset, which is the same testbench without mismatch on that layout.
+
+| Row | Before | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
+|---|---|---|---|---|
+| fullscale_shift, mV | +93, +100, +147 | +11.9 | +12.8 | +19.8 |
+| gain, dB | 45.84 to 46.26 | 45.89 to 45.98 | | 45.90 to 46.26 |
+| hp_corner, Hz | 0.21 to 1.50 | 0.22 | | 1.50 |
+| noise, uVrms | 3.63 to 3.90 | 3.78 | | 3.63 |
+| psrr_1k, dB | 78.8 to 81.5 | 80.6 | | 78.9 |
+| offset after calibration, no mismatch, mV | 16.3 at tt_1v80_27c | 16.2 | | 12.1 |
+| idd, uA | 23.8 | 23.9 | | 30.6 |
+| stability, deg | 87.9 | | | 87.9 |
+| stability_reset, deg | 51.9 | | | 51.8 |
+
+On the schematic, which has no well or wiring capacitance, the shift is +6.9 mV at tt_1v80_27c and +13.1 mV at ff_1v90_70c, against +7.0 and +11.8 mV before the follower. The row is met at all three corners without mismatch, with 0.2 mV to spare at ff_1v90_70c. Eight mismatch samples at ff_1v90_70c (`--samples 8`) give +16.8 to +25.0 mV with a sigma of 2.7 mV, so the row has no margin for mismatch. Before the metal4 route of lp_gate, removing the chain's capacitance to fixed nodes from the extraction moved ff_1v90_70c from +23.8 to +12.9 mV, close to the schematic (+11.8 mV), so the chain's remaining wiring, lp_gate's coupling to out first, is still worth cutting. The pair's matching (a larger pair, as noted above) is the other half of the margin.
