@@ -157,3 +157,18 @@ yield: gmid cosim layout
 	  grep -Eq '^cal_yield_pct = ' $$log 2>/dev/null || { cat build/yield/$$corner.log; exit 1; }; \
 	  echo "$$corner: $$(grep -E '^($(YIELD_FIGURES)) = ' $$log | awk '{printf "%s=%s ", $$1, $$3}')"; \
 	done; } | tee doc/records/yield.txt; test $${PIPESTATUS[0]} -eq 0
+
+# the LNA network with the vertical npn of every n+ diffusion in an isolated p-well, against the plain schematic
+.PHONY: bipolar
+BIPOLAR_CORNERS := tt_1v80_27c ff_1v90_70c
+bipolar: gmid cosim
+	@mkdir -p doc/records
+	@$(PYTHON) benches/bipolar.py build/bipolar > /dev/null
+	@{ echo "# fullscale on the schematic, with and without the vertical npn devices, written by make bipolar"; \
+	for corner in $(BIPOLAR_CORNERS); do \
+	  for config in $(CONFIG) build/bipolar/bipolar.toml; do \
+	    echo "\$$ signoff sim $$config fullscale --schematic --corner $$corner"; \
+	    $(SIGNOFF) sim $$config fullscale --schematic --corner $$corner --out build/bipolar/run -j 1 > build/bipolar/run.log 2>&1; \
+	    grep -E '^fullscale ' build/bipolar/run.log || { cat build/bipolar/run.log; exit 1; }; \
+	  done; \
+	done; } | tee doc/records/bipolar.txt; test $${PIPESTATUS[0]} -eq 0

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import column, read_table  # noqa: E402
+from records import values_by_seed  # noqa: E402
 
 CORNER = "tt_1v80_27c"
 OUT = ROOT / "doc" / "plots"
@@ -78,9 +79,47 @@ def calibration():
     save(figure, "calibration.png")
 
 
+def model_draws(corner):
+    path = ROOT / "build" / "yield" / corner / "spec" / "model" / corner / "draws.csv"
+    if not path.is_file():
+        raise SystemExit(f"plots.py: no model draws {path}; run make yield first")
+    lines = path.read_text().splitlines()
+    names = lines[0].split(",")
+    rows = [line.split(",") for line in lines[1:] if line.strip()]
+    return {name: [float(row[index]) for row in rows] for index, name in enumerate(names) if name != "release_case"}
+
+
+def offset_histograms():
+    record = ROOT / "doc" / "records" / "mismatch.txt"
+    before = values_by_seed(record, "untrimmed_mv")
+    after = values_by_seed(record, "offset_mv")
+    corners = ["tt_1v80_27c", "ss_1v70_0c", "ff_1v90_70c"]
+    figure, axes = plt.subplots(2, 3, figsize=(9, 4.6), sharex="row", sharey="row")
+    for column_index, corner in enumerate(corners):
+        draws = model_draws(corner)
+        panels = [(before[corner], draws["untrimmed_mv"], "before trim (mV)", (-40, 40)),
+                  (after[corner], [abs(value) for value in draws["trimmed_mv"]], "after trim, magnitude (mV)", (0, 30))]
+        for row_index, (seeds, model, label, limits) in enumerate(panels):
+            axis = axes[row_index][column_index]
+            bins = [limits[0] + (limits[1] - limits[0]) * step / 30 for step in range(31)]
+            axis.hist(model, bins=bins, density=True, color="0.8", label=f"model, {len(model)} draws")
+            axis.hist(seeds, bins=bins, density=True, histtype="step", color="C0", linewidth=1.2,
+                      label=f"transistors, {len(seeds)} seeds")
+            if row_index == 1:
+                axis.axvline(20, color="C3", linewidth=0.8, linestyle="--")
+            axis.set_xlabel(label, fontsize=8)
+            axis.tick_params(labelsize=7)
+            if row_index == 0:
+                axis.set_title(corner, fontsize=9)
+    axes[0][0].legend(fontsize=6)
+    figure.suptitle("output offset, LNA extracted: make mismatch (transistors) and make yield (model)", fontsize=9)
+    save(figure, "offset_histograms.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     gain()
     psrr()
     noise()
     calibration()
+    offset_histograms()
