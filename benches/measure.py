@@ -243,6 +243,25 @@ def kick_residual(time_quiet, quiet, time_kick, kicked, kick_start, settle_start
     return float(np.max(np.abs(difference[grid >= settle_start])) / peak)
 
 
+def kick_decay(time_quiet, quiet, time_kick, kicked, early, late):
+    """RMS of the kicked run less the quiet one in a late window, against that in an early window."""
+    for time in (time_quiet, time_kick):
+        if len(time) < 2 or np.any(np.diff(time) < 0):
+            raise MeasureError("time must rise")
+    if not early[0] < early[1] <= late[0] < late[1] <= min(time_quiet[-1], time_kick[-1]) * (1 + 1e-9):
+        raise MeasureError("the windows must follow each other within the runs")
+    difference = kicked - np.interp(time_kick, time_quiet, quiet)
+    levels = []
+    for start, stop in (early, late):
+        inside = (time_kick >= start) & (time_kick <= stop)
+        if np.count_nonzero(inside) < 5:
+            raise MeasureError(f"too few samples from {start} to {stop} s")
+        levels.append(math.sqrt(float(np.mean(difference[inside] ** 2))))
+    if levels[0] <= 0:
+        raise MeasureError("nothing left of the kick in the early window")
+    return levels[1] / levels[0]
+
+
 def report_vcm_settling(folder):
     quiet_names, quiet_data = read_table(folder / "vcm_quiet.txt")
     kick_names, kick_data = read_table(folder / "vcm_kick.txt")
@@ -252,6 +271,11 @@ def report_vcm_settling(folder):
                               column(kick_names, kick_data, kick_names[0]), column(kick_names, kick_data, node),
                               1.0, 3.0)
         figures[name] = 100 * share
+    # a closed-loop mode that grows, however slowly, leaves more in the late window than in the early one
+    figures["decay_ratio"] = kick_decay(column(quiet_names, quiet_data, quiet_names[0]),
+                                        column(quiet_names, quiet_data, "v(vcm)"),
+                                        column(kick_names, kick_data, kick_names[0]),
+                                        column(kick_names, kick_data, "v(vcm)"), (2.5, 4.5), (10.0, 12.0))
     return figures
 
 

@@ -276,3 +276,19 @@ def test_kick_residual_of_a_short_run_fails():
 def test_vcm_settling_report_without_its_files_fails(tmp_path):
     with pytest.raises(MeasureError, match="no data file"):
         measure.report_vcm_settling(tmp_path)
+
+
+def test_kick_decay_of_a_known_exponential():
+    ratio = measure.kick_decay(*kick_runs(decay=5.0), (2.5, 4.5), (10.0, 12.0))
+    expected = math.exp(-7.5 / 5.0)
+    assert ratio == pytest.approx(expected, rel=0.05)
+
+
+def test_kick_decay_of_a_slowly_growing_mode_exceeds_one():
+    ratio = measure.kick_decay(*kick_runs(decay=5.0, growth=0.3), (2.5, 4.5), (10.0, 12.0))
+    assert ratio > 1
+
+
+def test_kick_decay_with_windows_out_of_order_fails():
+    with pytest.raises(MeasureError, match="windows"):
+        measure.kick_decay(*kick_runs(decay=5.0), (10.0, 12.0), (2.5, 4.5))
