@@ -1,6 +1,11 @@
 kelsense fullscale: shift of the output's mean under a full-scale tone at the electrodes, in run at code 16
 .include ../ip/kelsense.sp
-.param electrode_offset=50m tone=4m tone_frequency=200 tone_start=20m
+.param electrode_offset=50m tone=4m tone_frequency=200 tone_start=20m tone_stop=3.52 steps=200
+* 40 steps a period, and the last four 200 Hz periods read at tone_stop, which is five feedback time constants
+* at tt_1v80_27c and ss_1v70_0c (about 0.7 s); the four 200 Hz periods before the tone are the reference
+.csparam time_step={1/(steps*tone_frequency)}
+.csparam time_stop={tone_stop}
+.csparam window_start={tone_stop-20m}
 
 * supply and electrodes
 vsupply supply 0 {vdd}
@@ -27,21 +32,24 @@ xdut vdd 0 inp inn vout vmid low low low low high low low low low low cmp_out ke
 
 .control
 set num_threads=1
-save v(vout) v(xdut.lna_out) v(xdut.xlna.inv)
-tran 25u 420m 0 25u
+save v(vout)
+tran $&time_step $&time_stop 0 $&time_step
 
 * means over whole periods: four before the tone, four at the end
 meas tran before avg v(vout) from=0 to=20m
-meas tran after avg v(vout) from=400m to=420m
-meas tran lowest min v(vout) from=400m to=420m
-meas tran highest max v(vout) from=400m to=420m
+meas tran after avg v(vout) from=$&window_start to=$&time_stop
+meas tran lowest min v(vout) from=$&window_start to=$&time_stop
+meas tran highest max v(vout) from=$&window_start to=$&time_stop
+meas tran early avg v(vout) from=400m to=420m
 let fullscale_shift_mv = (after - before)*1e3
+let shift_early_mv = (early - before)*1e3
+echo "shift_early_mv = $&shift_early_mv"
 let swing_v = highest - lowest
 echo "fullscale_shift_mv = $&fullscale_shift_mv"
 echo "swing_v = $&swing_v"
 echo "vout_before_v = $&before"
 set wr_singlescale
 set wr_vecnames
-wrdata fullscale_wave.txt v(vout) v(xdut.lna_out) v(xdut.xlna.inv)
+wrdata fullscale_wave.txt v(vout)
 .endc
 .end
