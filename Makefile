@@ -70,6 +70,8 @@ RECORDS := benches/records.toml
 CROSSINGS := ss_1v90_0c ff_1v70_70c ss_1v70_0c_rlow ff_1v90_70c_rhigh
 CROSSING_BENCHES := startup stability ac noise psrr cmrr calibration channel
 MISMATCH_SEEDS := 30
+# the full-scale run lasts 3.5 s of tone, so it takes fewer seeds
+FULLSCALE_SEEDS := 8
 
 crossings: gmid cosim
 	$(MAKE) blocks CORNERS="$(CROSSINGS)" RECORD=crossings
@@ -100,8 +102,8 @@ mismatch: gmid cosim
 	  $(SIGNOFF) sim $(RECORDS) comparator_offset --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
 	  $(PYTHON) benches/records.py build/signoff/records.sim.comparator_offset/spec/comparator_offset \
 	    offset_mv:from=0 || { cat build/mismatch.log; exit 1; }; \
-	  echo "\$$ signoff sim $(CONFIG) fullscale --corner $$corner --samples $(MISMATCH_SEEDS)"; \
-	  $(SIGNOFF) sim $(CONFIG) fullscale --corner $$corner --samples $(MISMATCH_SEEDS) > build/mismatch.log 2>&1; \
+	  echo "\$$ signoff sim $(CONFIG) fullscale --corner $$corner --samples $(FULLSCALE_SEEDS)"; \
+	  $(SIGNOFF) sim $(CONFIG) fullscale --corner $$corner --samples $(FULLSCALE_SEEDS) > build/mismatch.log 2>&1; \
 	  $(PYTHON) benches/records.py build/signoff/kelsense.sim.fullscale/spec/fullscale \
 	    fullscale_shift_mv:from=0 || { cat build/mismatch.log; exit 1; }; \
 	done; } | tee doc/records/mismatch.txt; test $${PIPESTATUS[0]} -eq 0

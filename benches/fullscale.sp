@@ -1,8 +1,8 @@
 kelsense fullscale: shift of the output's mean under a full-scale tone at the electrodes, in run at code 16
 .include ../ip/kelsense.sp
 .param electrode_offset=50m tone=4m tone_frequency=200 tone_start=20m tone_stop=3.52 steps=200
-* 40 steps a period, and the last four 200 Hz periods read at tone_stop, which is five feedback time constants
-* at tt_1v80_27c and ss_1v70_0c (about 0.7 s); the four 200 Hz periods before the tone are the reference
+* 200 steps a period; the mean is read over the last four 200 Hz periods before tone_stop, which is five
+* feedback time constants at tt_1v80_27c and ss_1v70_0c (about 0.7 s), against the four periods before the tone
 .csparam time_step={1/(steps*tone_frequency)}
 .csparam time_stop={tone_stop}
 .csparam window_start={tone_stop-20m}
