@@ -70,4 +70,10 @@ The figures below are from the extracted LNA with the other blocks on the schema
 | stability, deg | 87.9 | | | 87.9 |
 | stability_reset, deg | 51.9 | | | 51.8 |
 
-On the schematic, which has no well or wiring capacitance, the shift is +6.9 mV at tt_1v80_27c and +13.1 mV at ff_1v90_70c, against +7.0 and +11.8 mV before the follower. The row is met at all three corners without mismatch, with 0.2 mV to spare at ff_1v90_70c. Eight mismatch samples at ff_1v90_70c (`--samples 8`) give +16.8 to +25.0 mV with a sigma of 2.7 mV, so the row has no margin for mismatch. Before the metal4 route of lp_gate, removing the chain's capacitance to fixed nodes from the extraction moved ff_1v90_70c from +23.8 to +12.9 mV, close to the schematic (+11.8 mV), so the chain's remaining wiring, lp_gate's coupling to out first, is still worth cutting. The pair's matching (a larger pair, as noted above) is the other half of the margin.
+On the schematic, which has no well or wiring capacitance, the shift is +6.9 mV at tt_1v80_27c and +13.1 mV at ff_1v90_70c, against +7.0 and +11.8 mV before the follower. After 0.4 s of tone the row reads as met at all three corners without mismatch, with 0.2 mV to spare at ff_1v90_70c, but see the next section. Eight mismatch samples at ff_1v90_70c (`--samples 8`) give +16.8 to +25.0 mV with a sigma of 2.7 mV, so the row has no margin for mismatch. Before the metal4 route of lp_gate, removing the chain's capacitance to fixed nodes from the extraction moved ff_1v90_70c from +23.8 to +12.9 mV, close to the schematic (+11.8 mV), so the chain's remaining wiring, lp_gate's coupling to out first, is still worth cutting. The pair's matching (a larger pair, as noted above) is the other half of the margin.
+
+## Settled reading
+
+At tt_1v80_27c and ss_1v70_0c the feedback network's slow pole is about 0.7 s, so after 0.4 s of tone the mean of vout is still rising almost linearly, at about 32 mV/s at tt_1v80_27c. The testbench now reads the last four periods of 3.5 s of tone, five time constants. There the shift is +29.1 mV at tt_1v80_27c, +32.2 mV at ss_1v70_0c and +21.2 mV at ff_1v90_70c (extracted LNA, no mismatch, `signoff sim signoff/kelsense.toml fullscale --corner CORNER`; at tt_1v80_27c the mean at 3.0 s is within 0.2 mV of that at 3.5 s). The row is therefore missed at every corner and stays listed. The numerical noise of the figure is about 2 mV: at tt_1v80_27c after 0.42 s it reads 9.1, 11.9 and 10.1 mV with 40, 200 and 400 time steps a period (the testbench uses 200).
+
+The attempts on record are the four network variants of the first section, the odd low-pass pair (met on the schematic, +7 to +13 mV), the drawn network with its deep n-well at vdd (+93 to +147 mV after 0.4 s) and the deep n-well follower (+21 to +32 mV settled). The next steps are the remaining 20 fF of the gate bias chain to fixed nodes and a larger, better matched pair.
