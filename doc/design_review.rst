@@ -150,13 +150,13 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC4
      - A 4 mV tone at 200 Hz moves the mean of vout by -236 mV at ff_1v90_70c, +147 mV at tt_1v80_27c and +243 mV at ss_1v70_0c. The diffusions on the inverting input are forward-biased by the output swing inside the output's well, and the pseudo-resistors conduct unequally on the two half-cycles.
      - breaks the output level after calibration
-     - Met on the schematic without mismatch, +7.0, +6.3 and +12.4 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. Missed with the LNA drawn, +93, +100 and +147 mV, because the 126 fF of the pair's well to its deep n-well unbalances the pair; a deep n-well driven from a follower of the pair's middle node would mend it and is not drawn. Listed (see the failure note on the LNA output level under a full-scale tone).
-     - fullscale (fullscale_shift_mv, own row fullscale_shift, listed); make mismatch (30 seeds)
+     - Met on the schematic without mismatch, +6.9 and +13.1 mV at tt_1v80_27c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. With the LNA drawn, the pair's well had 126 fF to its deep n-well at vdd; that deep n-well is now driven by a follower of the pair's middle node (middle_dnw). The shift, read after 3.5 s of tone where it has settled, is +29.1, +32.2 and +21.2 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, from the gate bias chain of the pair and its matching. After 0.42 s at tt_1v80_27c it is 11.9 mV at 200 Hz and 32.3 mV at 1 kHz (make fullscale_band), so the bias chain's slewing at higher tone frequencies adds to it. Listed (see the failure note on the LNA output level under a full-scale tone).
+     - fullscale (fullscale_shift_mv after 3.5 s, own row fullscale_shift, listed); make mismatch; make fullscale_band (1 kHz and 5 kHz)
    * - FC5
      - Drawn, the output's isolated p-well is the base of a vertical NPN with the n+ diffusions on the inverting input as emitters and the deep n-well at vdd as collector. Capacitance-only extraction leaves it out.
      - adds to FC4 in silicon
-     - Not simulated for the present network. The diffusions on inv now sit in the well at the low-passed copy of out, which moves by about 5 mV against inv under the tone. The diffusions of the low-pass pair at out are emitters into a driven node. Those at the copy are forward-biased by about 25 mV on the positive half-cycle, so their collector current reaches the copy, where about 1e-14 A would move the LNA output by about 0.2 mV. The earlier figures follow. With one npn_05v5 of 1 um by 1 um on each n+ diffusion on inv and on the feedback middle node, at ff_1v90_70c under the full-scale tone, each pair carries a mean collector current of 1.9e-13 A into its node (1.1e-14 A at rest) with peaks of 1.5e-10 A. The junction clamp of FC4 hides it in the present design. Against about 3e12 ohm of feedback resistance that current alone would move the LNA output by hundreds of millivolts.
-     - fullscale, in a copy of the network with the four transistors added
+     - Simulated. benches/bipolar.py writes a copy of the network with the kit's npn_05v5 (1 um by 1 um emitter, larger than any of the diffusions) on each of the 34 n+ diffusions in an isolated p-well, with the collector on the deep n-well as drawn (middle_dnw under the low-pass pair, vdd under the settled and vcm wells). On the schematic after 0.42 s of tone the shift is +6.4 mV with the npn devices against +6.9 mV without at tt_1v80_27c, and +11.2 against +13.1 mV at ff_1v90_70c. Before the follower, with every deep n-well at vdd, a scratch copy of the same kind gave +118 and +148 mV, and with each deep n-well held ideally 1 V above its well +7.2 and +11.5 mV, so the npn's collector capacitance and not its bipolar action made the difference.
+     - make bipolar (doc/records/bipolar.txt)
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.
      - unstable release, own row stability_release
@@ -205,6 +205,46 @@ The capacitors do not limit the CMRR. At ff_1v90_70c the systematic term sets th
 On the extracted LNA the parasitic capacitance of inv against noninv adds to this. The first layout had 22 fF more on inv than on noninv, which alone gave 57 dB at tt_1v80_27c without mismatch. The second layout draws the two inputs as mirror images (see the table of its parasitics in the README).
 
 The remedy by sizing is a cascoded tail for the LNA amplifier, which raises its common-mode rejection by the cascode's gain. It has not been designed, because it must fit the pair's headroom at ss_1v70_0c (about 0.38 V for the tail). cmrr_50 stays a listed miss.
+
+Model, logic and the deep n-well follower
+-----------------------------------------
+
+The model, the calibration logic's testbenches, the OpenROAD flow, the deep n-well follower and the vcm settling testbench were given to a reviewer who had no part in them, to break by reading and hand calculation. The five findings below were fixed or listed. The follower's headroom (0.34 V for its current source at ss_1v70_0c), its tracking (1.2 % of middle's swing across the well junction at 5 kHz), its noise and its supply coupling were checked by hand and hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - RV1
+     - fullscale read the mean of vout after 0.4 s of tone, while at tt_1v80_27c and ss_1v70_0c it still rose by about 32 mV/s, because the feedback network's slow pole is about 0.7 s there.
+     - the row fullscale_shift read as met when it was not
+     - The testbench reads the last four periods of 3.5 s of tone. The row is missed and listed (+29.1, +32.2 and +21.2 mV).
+     - fullscale (fullscale_shift_mv)
+   * - RV2
+     - The model's calibration yield left out the noise frozen when cal_reset opens, which it computes itself (about 6 mVrms at vout) and which is whole 20 to 30 us after release.
+     - the yield does not describe silicon right after calibration
+     - cal_yield keeps the definition of the offset row (what a transient shows). The stretch row cal_yield_frozen adds one draw of the frozen noise, an upper estimate, to each draw.
+     - model (cal_yield_pct, cal_yield_frozen_pct)
+   * - RV3
+     - The release cases placed a timer edge only 150 to 900 ns into the opening of cal_reset, and the step at vout still grew toward the start of the opening.
+     - the worst release step was not in the model, nor in the calibration testbench
+     - The model samples edges over the whole opening and draws them uniformly in time. The calibration testbench keeps its four points, so the offset row sees only those; the model's yield carries the rest.
+     - model (release figures, cal_yield_pct)
+   * - RV4
+     - vcm_settling took the largest residue of a kick 2 to 11 s after it against 10 %, which a slowly growing mode passes.
+     - the row could not show an unstable closed loop
+     - The row compares the residue's RMS 9 to 11 s after the kick with that 1.5 to 3.5 s after it, and a growing mode gives more than 1.
+     - vcm_settling (decay_ratio, at most 0.5)
+   * - RV5
+     - The full-scale tone was tested at 200 Hz only, while the gate bias chain of the low-pass pair must follow middle at up to 5 kV/s at 5 kHz.
+     - fullscale_shift unverified over most of the band
+     - Recorded at 1 kHz and 5 kHz. After 0.42 s at tt_1v80_27c the shift is 32.3 mV at 1 kHz against 11.9 mV at 200 Hz, so the band's top is worse; part of the listed row.
+     - make fullscale_band (doc/records/fullscale_band.txt)
 
 Crossings and mismatch
 ----------------------

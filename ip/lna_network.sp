@@ -179,11 +179,11 @@ xp_short inp cal_short_b inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16
 * well at settled, so that in run no diffusion of either sees the swing against its own well. The
 * switch at out is five times wider, which keeps its pole with the settled capacitor well above the
 * pole of the inv switch with Cin while reset_gate falls.
-* The reference switch is wider because the feedback switch sends more of its channel charge into inv
-* than into the OTA output, and the wider switch balances it over the three corners.
+* The reference switch equals the feedback switch. With the drawn parasitics a wider one left a larger
+* step at release at every corner (see the failure note on the release offset).
 xn_reset_out out reset_gate settled middle sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xn_reset_fb settled reset_gate inv settled sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xn_reset_ref vcm reset_gate noninv vcm sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slow release of the reset switches
 * cal_reset_b drives a starved inverter so that reset_gate falls over about 2.5 us. cal_reset itself is

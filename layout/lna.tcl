@@ -662,7 +662,6 @@ proc isolated_well {x1 y1 x2 y2 {holes {}}} {
     return [list [expr {$d1+0.75}] [expr {$e1+0.75}] [expr {$d2-0.75}] [expr {$e2-0.75}]]
 }
 set pseudo [device nfet_01v8 w 0.5 l 20 nf 1 guard 1]
-set reference_switch [device nfet_01v8 w 0.75 l 0.15 nf 1 guard 1]
 
 # pseudo-resistors of both sides, mirror images about the input pair's axis
 # inv side in a well at settled: settled - ps_fb_a - ps_fb - ps_fb_b - inv, and the reset switch inv - settled
@@ -678,7 +677,7 @@ place ps_fb_b $pseudo -18.0 $fb_y
 place reset_fb $switch -3.0 $fb_y
 place ps_ref_a $pseudo -42.0 $ref_y
 place ps_ref_b $pseudo -18.0 $ref_y
-place reset_ref $reference_switch -3.0 $ref_y
+place reset_ref $switch -3.0 $ref_y
 foreach {y s input input_y} [list $fb_y 1 inv $inv_y $ref_y -1 noninv $noninv_y] {
     set outer [expr {$y+2.5*$s}]
     # inner node between the two halves
@@ -708,8 +707,8 @@ foreach {y s input input_y} [list $fb_y 1 inv $inv_y $ref_y -1 noninv $noninv_y]
     }
     hwire metal2 $pg_line $pg_x -13.0 0.4
     # reset_gate from the west on metal3, beyond the outer strap
-    set gate [expr {$input eq "inv" ? $y-0.6 : $y+0.75}]
-    set unused [expr {$input eq "inv" ? $y+0.37 : $y-0.765}]
+    set gate [expr {$y-0.6*$s}]
+    set unused [expr {$input eq "inv" ? $y+0.37 : $y-0.6}]
     rect metal1 -3.2 $unused -2.8 [expr {$unused+0.23}]
     via via1 -3.0 $gate
     hwire metal2 $gate -3.0 1.0 0.4

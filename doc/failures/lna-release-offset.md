@@ -77,8 +77,22 @@ The stored error is the amplifier's input error at the moment the reset loop ope
 
 With equal widths the eight disturbed steps lie between -13.33 and +5.59 mV at tt_1v80_27c, -2.53 and +3.43 mV at ss_1v70_0c and -9.13 and +6.90 mV at ff_1v90_70c, against -16.92 to +5.69, -10.79 to +3.75 and -10.97 to +6.92 mV as drawn.
 
-On the extraction the reference switch no longer needs to be wider than the feedback switch. Equal widths bring the quiet step closer to zero at every corner, but by less than the target of 2 mV at tt_1v80_27c, and they leave the disturbed part as it is. This change is not in the design, because it has not been run through the calibration, fullscale, ac and noise testbenches.
+On the extraction the reference switch no longer needs to be wider than the feedback switch. Equal widths bring the quiet step closer to zero at every corner, but by less than the target of 2 mV at tt_1v80_27c, and they leave most of the disturbed part.
+
+## Equal reset switches
+
+xn_reset_ref is now 0.42/0.15 um like xn_reset_fb, in the schematic and in layout/lna.tcl, where the two switches are now the same cell at mirrored positions (`signoff run signoff/lna.toml`: DRC and LVS pass). The figures are from the extracted LNA with the other blocks on the schematic, `signoff sim signoff/kelsense.toml BENCH --corner CORNER`:
+
+| Figure | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
+|---|---|---|---|
+| release step without disturbance, mV (model) | -3.93 (was -5.85) | +0.01 (was -4.07) | -1.42 (was -2.33) |
+| release step, range of the disturbed cases, mV (model) | -13.2 to +5.7 (was -16.9 to +5.7) | -2.4 to +3.5 (was -10.8 to +3.8) | -9.0 to +7.0 (was -11.0 to +6.9) |
+| offset after calibration, 8 seeds, worst, mV (calibration) | 16.1 (was 18.8) | | |
+| fullscale_shift, mV | | | +20.9 (was +21.2) |
+| gain, dB (ac) | 45.88 to 45.98 | | |
+| noise, uVrms | 3.78 | | |
+| psrr_1k, dB | 81.8 | | |
 
 ## Status
 
-No change to the LNA is committed. The quiet step and the disturbed part are as in the first table, and the offset row keeps its small margin. The next steps are a release loop with margin while the switches open, and an ib_lna that does not move with the supply while cal_reset opens.
+The quiet step is within 4 mV at every corner and the disturbed part is smaller, but the supply-driven part at tt_1v80_27c and ff_1v90_70c is still the largest term of the offset after calibration. The next steps are a release loop with margin while the switches open, and an ib_lna that does not move with the supply while cal_reset opens.
