@@ -174,3 +174,18 @@ bipolar: gmid cosim
 	    grep -E '^fullscale ' build/bipolar/run.log || { cat build/bipolar/run.log; exit 1; }; \
 	  done; \
 	done; } | tee doc/records/bipolar.txt; test $${PIPESTATUS[0]} -eq 0
+
+# the full-scale shift at the top of the band, read after 0.42 s of tone: settled at ff_1v90_70c, and to be
+# compared with the 200 Hz reading at the same time at tt_1v80_27c, whose feedback settles over 3.5 s
+.PHONY: fullscale_band
+BAND_CORNERS := tt_1v80_27c ff_1v90_70c
+fullscale_band: gmid cosim layout
+	@mkdir -p doc/records build/fullscale_band
+	@{ echo "# fullscale at 200 Hz, 1 kHz and 5 kHz, 0.42 s of tone, LNA extracted, written by make fullscale_band"; \
+	for corner in $(BAND_CORNERS); do \
+	  echo "\$$ signoff sim $(CONFIG) fullscale --corner $$corner --at tone_frequency=200,1000,5000 --at tone_stop=0.42"; \
+	  $(SIGNOFF) sim $(CONFIG) fullscale --corner $$corner --at tone_frequency=200,1000,5000 --at tone_stop=0.42 \
+	    --out build/fullscale_band/$$corner -j 3 > build/fullscale_band/$$corner.log 2>&1; \
+	  grep -E '^fullscale ' build/fullscale_band/$$corner.log | sed 's/, lowest.*shift_mv=/: fullscale_shift_mv=/; s/, swing_v.*//' \
+	    || { cat build/fullscale_band/$$corner.log; exit 1; }; \
+	done; } | tee doc/records/fullscale_band.txt; test $${PIPESTATUS[0]} -eq 0
