@@ -146,7 +146,7 @@ flow:
 
 # the model bench at the three corners: the trim over seeded mismatch draws; the record is committed
 .PHONY: yield
-YIELD_FIGURES := cal_yield_pct|offset_untrimmed_(mean|sigma|p99|worst)_mv|offset_settled_(mean|sigma|p99|worst)_mv|offset_released_(mean|sigma)_mv|offset_trimmed_(mean|sigma|abs_mean|abs_sigma|p50|p99|worst)_mv|release_(quiet|mean|spread|min|max)_mv|supply_shift_mv|trim_step_mv|trim_step_min_mv|trim_lsb_mv|half_step_mv|code_mean|code_sigma|hp_corner_hz|frozen_decay_s|draws
+YIELD_FIGURES := cal_yield_pct|cal_yield_frozen_pct|offset_untrimmed_(mean|sigma|p99|worst)_mv|offset_settled_(mean|sigma|p99|worst)_mv|offset_released_(mean|sigma)_mv|offset_trimmed_(mean|sigma|abs_mean|abs_sigma|p50|p99|worst)_mv|offset_trimmed_frozen_(p99|worst)_mv|release_(quiet|mean|spread|min|max|worst)_mv|release_worst_(edge_ns|rising)|release_(rise|fall)_m?[0-9]+_mv|supply_shift_mv|trim_step_mv|trim_step_min_mv|trim_lsb_mv|half_step_mv|code_mean|code_sigma|hp_corner_hz|frozen_noise_mv|frozen_decay_s|draws|simulation_cpu_s
 yield: gmid cosim layout
 	@mkdir -p build/yield doc/records
 	@{ echo "# model bench at $(CORNERS), written by make yield; offsets at vout in mV, p99 and p50 of the magnitude, trimmed the worse of settled and released"; \

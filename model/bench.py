@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -90,12 +91,14 @@ def simulate(corner):
                        decks.template("stage2", corner)] + decks.mismatch(corner)[:-1] + [decks.channel_noise(corner)]
     outputs = {}
     started = time.time()
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     # two at a time, the longest first
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {deck.name: pool.submit(run, deck, folder, TIMEOUT) for deck in jobs}
         for name, future in futures.items():
             outputs[name] = read_figures(future.result(), name)
-    return outputs, time.time() - started
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return outputs, time.time() - started, used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime
 
 
 def parameters(corner, outputs):
@@ -212,8 +215,8 @@ def parameters(corner, outputs):
 
 
 def release_steps(outputs):
-    """Step at vout 20 to 30 us after the release in each case, against the level just before it, and the
-    disturbed supply's mean against the quiet one."""
+    """Step at vout 20 to 30 us after the release in each case, against the level before the earliest timer
+    edge, and the disturbed supply's mean against the quiet one."""
     steps, supplies = {}, {}
     for name, _, _ in decks.release_cases():
         where = f"release_{name}.sp"
@@ -223,22 +226,23 @@ def release_steps(outputs):
         before, after, supply = (table(figures, f"release_{kind}", 1, where)[0] for kind in ("before", "after", "supply"))
         steps[name] = after - before
         supplies[name] = supply
-    names = [name for name, point, _ in decks.release_cases() if point is not None]
+    disturbed = [name for name, point, _ in decks.release_cases() if point is not None]
     return {
         "quiet": steps["quiet"],
-        "disturbed": [steps[name] for name in names],
-        "cases": names,
-        "supply_shift": float(np.mean([supplies[name] for name in names]) - supplies["quiet"]),
+        "edges": list(decks.RELEASE_POINTS),
+        "rising": [steps[decks.case_name(point, True)] for point in decks.RELEASE_POINTS],
+        "falling": [steps[decks.case_name(point, False)] for point in decks.RELEASE_POINTS],
+        "supply_shift": float(np.mean([supplies[name] for name in disturbed]) - supplies["quiet"]),
     }
 
 
 def write_draws(path, draws):
-    cases = [name for name, point, _ in decks.release_cases() if point is not None]
-    rows = ["draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,code,release_case"]
+    rows = ["draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,frozen_mv,trimmed_frozen_mv,code,timer_edge_ns,timer_rising"]
     for index in range(len(draws["code"])):
         rows.append(f"{index},{draws['untrimmed'][index] * 1e3:.4f},{draws['settled'][index] * 1e3:.4f},"
                     f"{draws['released'][index] * 1e3:.4f},{draws['trimmed'][index] * 1e3:.4f},"
-                    f"{draws['code'][index]},{cases[draws['case'][index]]}")
+                    f"{draws['frozen'][index] * 1e3:.4f},{draws['trimmed_frozen'][index] * 1e3:.4f},"
+                    f"{draws['code'][index]},{draws['edge'][index] * 1e9:.1f},{int(draws['rising'][index])}")
     Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -248,7 +252,7 @@ def report(name, value):
 
 def main():
     corner = environment()
-    outputs, seconds = simulate(corner)
+    outputs, seconds, processor = simulate(corner)
     written = parameters(corner, outputs)
     path = corner["folder"] / "parameters.json"
     parameter_file.save(written, path)
@@ -279,9 +283,12 @@ def main():
     report("mismatch_ratio_sigma_ppm", p["mismatch"]["ratio"] * 1e6)
     for source, error in written["fit_error"].items():
         report(f"fit_{source}_error_pct", error * 100)
-    for name, step in zip(written["release"]["cases"], written["release"]["disturbed"]):
-        report(f"release_{name}_mv", step * 1e3)
+    release = written["release"]
+    for rising in (True, False):
+        for point, step in zip(release["edges"], release["rising" if rising else "falling"]):
+            report(f"release_{decks.case_name(point, rising)}_mv", step * 1e3)
     report("simulation_s", seconds)
+    report("simulation_cpu_s", processor)
 
     write_draws(corner["folder"] / "draws.csv", draws)
 

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import calibration
 from . import equations as eq
+from .errors import ModelError
 
 BAND = (10.0, 5e3)
 GAIN_BAND = (20.0, 5e3)
@@ -76,10 +77,38 @@ def dac_deviation(p, codes, search, deviations):
     return -transimpedance * current
 
 
+def release_draws(release, rng, draws):
+    """Release step, timer edge and its polarity for each draw.
+
+    The timer edge is equally likely at any time of the sampled span and of either polarity. Its step is
+    interpolated linearly between the sampled edges beside it, so each sampled case stands for the time up
+    to its neighbours, whatever their spacing.
+    """
+    edges = np.asarray(release["edges"], dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ModelError("release edges must rise, at least two of them")
+    curves = {True: np.asarray(release["rising"], dtype=float), False: np.asarray(release["falling"], dtype=float)}
+    if any(curve.shape != edges.shape for curve in curves.values()):
+        raise ModelError("a release step is needed for every edge and polarity")
+    edge = rng.uniform(edges[0], edges[-1], draws)
+    rising = rng.integers(0, 2, draws).astype(bool)
+    step = np.where(rising, np.interp(edge, edges, curves[True]), np.interp(edge, edges, curves[False]))
+    return step, edge, rising
+
+
+def worst_release(release):
+    """The sampled step of largest magnitude, with its edge and polarity."""
+    cases = [(step, edge, rising) for rising in (True, False)
+             for edge, step in zip(release["edges"], release["rising" if rising else "falling"])]
+    if not cases:
+        raise ModelError("no release cases")
+    return max(cases, key=lambda case: abs(case[0]))
+
+
 def offsets(p, draws=DRAWS, seed=SEED):
     """Offsets at vout over seeded mismatch draws: before the trim, after it in the settled run state,
-    20 to 30 us after the release of cal_reset, and the worse of the last two, with the final codes and
-    each draw's disturbance case."""
+    20 to 30 us after the release of cal_reset, and the worse of the last two, without and with the frozen
+    reset noise, with the final codes and each draw's timer edge."""
     rng = np.random.default_rng(seed)
     vdd = p["corner"]["vdd"]
     vmid = vdd / 2
@@ -109,13 +138,15 @@ def offsets(p, draws=DRAWS, seed=SEED):
     final, settled = calibration.trim(levels_search, levels_run, vmid, threshold, decision_noise)
     untrimmed = levels_search[:, calibration.TRIAL] - vmid
 
-    # each draw meets one of the release cases, as the calibration bench's seeds do in turn
-    steps = np.array(p["release"]["disturbed"])
-    case = rng.integers(0, len(steps), draws)
-    released = settled + steps[case]
+    step, edge, rising = release_draws(p["release"], rng, draws)
+    released = settled + step
     trimmed = calibration.worse(released, settled)
+
+    # the reset noise held at the release, which a transient without device noise does not show
+    frozen = rng.normal(0, frozen_noise(p)[0], draws)
+    trimmed_frozen = calibration.worse(released + frozen, settled)
     return {"untrimmed": untrimmed, "settled": settled, "released": released, "trimmed": trimmed,
-            "code": final, "case": case}
+            "frozen": frozen, "trimmed_frozen": trimmed_frozen, "code": final, "edge": edge, "rising": rising}
 
 
 def figures(p, draws=DRAWS, seed=SEED):
@@ -160,18 +191,26 @@ def figures(p, draws=DRAWS, seed=SEED):
     out["frozen_decay_s"] = decay
 
     release = p["release"]
-    steps = np.array(release["disturbed"])
+    steps = np.array(release["rising"] + release["falling"])
     out["release_quiet_mv"] = release["quiet"] * 1e3
-    out["release_mean_mv"] = float(np.mean(steps)) * 1e3
-    out["release_spread_mv"] = float(np.std(steps, ddof=1)) * 1e3
     out["release_min_mv"] = float(steps.min()) * 1e3
     out["release_max_mv"] = float(steps.max()) * 1e3
+    step, edge, rising = worst_release(release)
+    out["release_worst_mv"] = step * 1e3
+    out["release_worst_edge_ns"] = edge * 1e9
+    out["release_worst_rising"] = int(rising)
     out["supply_shift_mv"] = release["supply_shift"] * 1e3
 
     draws_out = offsets(p, draws, seed)
     untrimmed, settled, released, trimmed = (draws_out[name] for name in ("untrimmed", "settled", "released", "trimmed"))
+    drawn = released - settled
+    out["release_mean_mv"] = float(np.mean(drawn)) * 1e3
+    out["release_spread_mv"] = float(np.std(drawn)) * 1e3
     magnitude = np.abs(trimmed)
     out["cal_yield_pct"] = calibration.yield_share(trimmed, OFFSET_LIMIT)
+    out["cal_yield_frozen_pct"] = calibration.yield_share(draws_out["trimmed_frozen"], OFFSET_LIMIT)
+    out["offset_trimmed_frozen_p99_mv"] = calibration.percentile_of_magnitude(draws_out["trimmed_frozen"], 99) * 1e3
+    out["offset_trimmed_frozen_worst_mv"] = calibration.worst(draws_out["trimmed_frozen"]) * 1e3
     out["offset_untrimmed_mean_mv"] = float(np.mean(untrimmed)) * 1e3
     out["offset_untrimmed_sigma_mv"] = float(np.std(untrimmed)) * 1e3
     out["offset_untrimmed_p99_mv"] = calibration.percentile_of_magnitude(untrimmed, 99) * 1e3

@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from .errors import ModelError
 from .spice import Deck, subcircuits
 
@@ -200,12 +202,22 @@ def comparator(corner, copies=COMPARATOR_COPIES, steps=BISECTION_STEPS, span=BIS
 RELEASE_OPEN = 22e-6
 RELEASE_SHORT = RELEASE_OPEN - 20.5e-6
 RELEASE_LAG = 3.5e-9
-RELEASE_BEFORE = (RELEASE_OPEN - 5e-6, RELEASE_OPEN)
 RELEASE_AFTER = (RELEASE_OPEN + 20e-6, RELEASE_OPEN + 30e-6)
-# timer edges 150, 400, 650 and 900 ns after the clock edge that opens cal_reset, as the calibration bench's seeds place them
-RELEASE_POINTS = [150e-9 + 250e-9 * position for position in range(4)]
 TIMER_PERIOD = 20e-6
+# timer edges against the clock edge that opens cal_reset, over the span in which an edge moves the step:
+# from 2 us before it, because the reset loop has not settled a supply step by then, to 2.5 us after,
+# where the step is back at its level without an edge; closer where the step turns
+RELEASE_POINTS = [time * 1e-9 for time in (-2000, -1000, -500, -200, 0, 150, 400, 650, 900, 1100, 1800, 2500)]
+# the 5 us before the earliest edge hold no timer edge of any case
+RELEASE_BEFORE = (RELEASE_OPEN + RELEASE_POINTS[0] - 5e-6, RELEASE_OPEN + RELEASE_POINTS[0])
+# the last whole timer period of the run, after the first timer edge of every case
+SUPPLY_WINDOW = (RELEASE_AFTER[1] - TIMER_PERIOD, RELEASE_AFTER[1])
 DISTURBANCE = ("vspike_rise", "vspike_fall", "vtimer")
+
+
+def case_name(point, rising):
+    time = round(point * 1e9)
+    return f"{'rise' if rising else 'fall'}_{'m' if time < 0 else ''}{abs(time)}"
 
 
 def release_cases():
@@ -213,7 +225,7 @@ def release_cases():
     cases = [("quiet", None, None)]
     for rising in (True, False):
         for point in RELEASE_POINTS:
-            cases.append((f"{'rise' if rising else 'fall'}_{round(point * 1e9)}", point, rising))
+            cases.append((case_name(point, rising), point, rising))
     return cases
 
 
@@ -276,6 +288,9 @@ def release(corner, cases, name="release.sp"):
                       f"vtimer_{copy} supply_{copy} supply_cpu_{copy} 0"]
         else:
             delay = timer_delay(RELEASE_OPEN + point, rising)
+            edges = delay + TIMER_PERIOD / 2 * np.arange(math.ceil(RELEASE_AFTER[1] / (TIMER_PERIOD / 2)))
+            if delay > SUPPLY_WINDOW[0] or np.any((edges > RELEASE_BEFORE[0]) & (edges < RELEASE_BEFORE[1])):
+                raise ModelError(f"{case}: a timer edge falls in the level before the release or after the supply window opens")
             lines += [rename(sources["vspike_rise"]), rename(sources["vspike_fall"]),
                       rename(sources["vtimer"]).replace("{timer_level}", level).replace("{timer_delay}", f"{delay:.6g}")]
         lines += [
@@ -293,9 +308,8 @@ def release(corner, cases, name="release.sp"):
             f".nodeset v(xdut_{copy}.cmp_raw)=0",
             "",
         ]
-    # two whole timer periods for the supply's mean, after the first timer edge of every case
-    supply_window = (RELEASE_OPEN - TIMER_PERIOD / 2 + 1e-6, RELEASE_OPEN + 1.5 * TIMER_PERIOD + 1e-6)
-    stop = max(RELEASE_AFTER[1], supply_window[1])
+    # a little past the windows, so that their ends lie inside the run
+    stop = RELEASE_AFTER[1] + 100e-9
     lines += [".option gmin=1e-15", ".option gminfactor=1e3", "", ".control", "set num_threads=1",
               "save " + " ".join(f"v(vout_{copy}) v(vmid_{copy}) v(vdd_{copy})" for copy in range(len(cases))),
               f"tran 5n {stop:.6g} 0 50n"]
@@ -304,7 +318,7 @@ def release(corner, cases, name="release.sp"):
             f"let error_{copy} = v(vout_{copy}) - v(vmid_{copy})",
             f"meas tran before_{copy} avg error_{copy} from={RELEASE_BEFORE[0]:.6g} to={RELEASE_BEFORE[1]:.6g}",
             f"meas tran after_{copy} avg error_{copy} from={RELEASE_AFTER[0]:.6g} to={RELEASE_AFTER[1]:.6g}",
-            f"meas tran supply_{copy} avg v(vdd_{copy}) from={supply_window[0]:.6g} to={supply_window[1]:.6g}",
+            f"meas tran supply_{copy} avg v(vdd_{copy}) from={SUPPLY_WINDOW[0]:.6g} to={SUPPLY_WINDOW[1]:.6g}",
             f'echo "release_before = {copy} $&before_{copy}"',
             f'echo "release_after = {copy} $&after_{copy}"',
             f'echo "release_supply = {copy} $&supply_{copy}"',

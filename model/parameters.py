@@ -4,7 +4,10 @@ import json
 import math
 from pathlib import Path
 
+from .decks import RELEASE_POINTS as POINTS
 from .errors import ModelError
+
+RELEASE_POINTS = len(POINTS)
 
 # section, key, shape: () a positive number, ("any",) any finite number, (n,) a list, (n, n) a matrix
 SCHEMA = {
@@ -26,7 +29,8 @@ SCHEMA = {
     },
     "comparator": {"offset_mean": ("any",), "offset_sigma": (), "noise_sigma": ()},
     "transistor": {"channel_noise": ()},
-    "release": {"quiet": ("any",), "disturbed": (8,), "supply_shift": ("any",)},
+    "release": {"quiet": ("any",), "edges": (RELEASE_POINTS,), "rising": (RELEASE_POINTS,),
+                "falling": (RELEASE_POINTS,), "supply_shift": ("any",)},
 }
 
 

@@ -205,7 +205,8 @@ def known_parameters():
                      "dac_covariance": covariance},
         "comparator": {"offset_mean": 0.0, "offset_sigma": 0.9e-3, "noise_sigma": 0.1e-3},
         "transistor": {"channel_noise": 3.8e-6},
-        "release": {"quiet": 0.0, "disturbed": [0.0] * 8, "supply_shift": 0.0},
+        "release": {"quiet": 0.0, "edges": list(decks.RELEASE_POINTS), "rising": [0.0] * len(decks.RELEASE_POINTS),
+                    "falling": [0.0] * len(decks.RELEASE_POINTS), "supply_shift": 0.0},
     }
 
 
@@ -414,8 +415,20 @@ def test_timer_edge_of_each_polarity_lands_in_the_opening():
     assert decks.timer_delay(22.15e-6, False) == pytest.approx(12.15e-6)
     cases = decks.release_cases()
     assert cases[0] == ("quiet", None, None)
-    assert [name for name, _, _ in cases[1:]] == ["rise_150", "rise_400", "rise_650", "rise_900",
-                                                  "fall_150", "fall_400", "fall_650", "fall_900"]
+    names = [name for name, _, _ in cases[1:]]
+    assert names[:2] == ["rise_m2000", "rise_m1000"] and names[-1] == "fall_2500"
+    assert len(names) == 2 * len(decks.RELEASE_POINTS) == len(set(names))
+
+
+def test_release_windows_hold_no_timer_edge_of_the_wrong_case():
+    # the level before the release ends at the earliest edge, and the supply's mean is one whole timer period
+    assert decks.RELEASE_BEFORE == pytest.approx((15e-6, 20e-6))
+    assert decks.SUPPLY_WINDOW[1] - decks.SUPPLY_WINDOW[0] == pytest.approx(decks.TIMER_PERIOD)
+    corner = {"header": "header.spice", "netlist": "cells.spice", "root": str(CASES.parent.parent), "vdd": 1.8}
+    text = decks.release(corner, [("rise_2500", 2.5e-6, True)]).text
+    assert "from=1.5e-05 to=2e-05" in text and "from=3.2e-05 to=5.2e-05" in text
+    with pytest.raises(ModelError, match="timer edge"):
+        decks.release(corner, [("rise_4000", 4e-6, True)])
 
 
 def test_release_deck_without_the_fixture_disturbance_fails(tmp_path):
@@ -438,8 +451,11 @@ def release_outputs(quiet=-6e-3, step=-10e-3):
 
 def test_release_steps_from_the_decks():
     release = release_steps(release_outputs())
+    count = len(decks.RELEASE_POINTS)
     assert release["quiet"] == pytest.approx(-6e-3)
-    assert release["disturbed"] == pytest.approx([-10e-3 + index * 1e-3 for index in range(1, 9)])
+    assert release["edges"] == pytest.approx(decks.RELEASE_POINTS)
+    assert release["rising"] == pytest.approx([-10e-3 + index * 1e-3 for index in range(1, count + 1)])
+    assert release["falling"] == pytest.approx([-10e-3 + index * 1e-3 for index in range(count + 1, 2 * count + 1)])
     assert release["supply_shift"] == pytest.approx(4.6e-3)
     outputs = release_outputs()
     del outputs["release_fall_650.sp"]
@@ -455,14 +471,17 @@ def test_release_moves_the_offset_after_trim():
     p = known_parameters()
     base = channel.offsets(p, draws=2000, seed=3)
     assert np.array_equal(base["trimmed"], base["settled"])
-    p["release"]["disturbed"] = [-30e-3] * 8
+    count = len(decks.RELEASE_POINTS)
+    p["release"]["rising"] = p["release"]["falling"] = [-30e-3] * count
     moved = channel.offsets(p, draws=2000, seed=3)
     assert moved["released"] == pytest.approx(base["settled"] - 30e-3)
     assert moved["trimmed"] == pytest.approx(moved["released"])
     assert calibration.yield_share(moved["trimmed"], channel.OFFSET_LIMIT) < 1
-    p["release"]["disturbed"] = [-30e-3, 0, 0, 0, 0, 0, 0, 0]
-    share = channel.figures(p, draws=8000, seed=3)[0]["cal_yield_pct"]
-    assert share == pytest.approx(100 * 7 / 8, abs=1.5)
+    # -30 mV for rising edges in the first tenth of the span, then a ramp to 0: beyond 20 mV in 2/15 of the rising draws
+    edges = np.linspace(0, 1e-6, 11)
+    p["release"].update(edges=list(edges), rising=[-30e-3, -30e-3] + [0.0] * 9, falling=[0.0] * 11)
+    share = channel.figures(p, draws=20000, seed=3)[0]["cal_yield_pct"]
+    assert share == pytest.approx(100 - 50 * (0.1 + 0.1 / 3), abs=0.6)
 
 
 def test_supply_mean_raises_the_untrimmed_offset():
@@ -477,14 +496,70 @@ def test_supply_mean_raises_the_untrimmed_offset():
 
 def test_draws_file(tmp_path):
     p = known_parameters()
-    p["release"]["disturbed"] = [-10e-3 + bit * 1e-3 for bit in range(8)]
+    p["release"]["rising"] = [-10e-3 + bit * 1e-3 for bit in range(len(decks.RELEASE_POINTS))]
     draws = channel.offsets(p, draws=50, seed=3)
     path = tmp_path / "draws.csv"
     write_draws(path, draws)
     lines = path.read_text().splitlines()
-    assert lines[0] == "draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,code,release_case"
+    assert lines[0] == ("draw,untrimmed_mv,settled_mv,released_mv,trimmed_mv,frozen_mv,trimmed_frozen_mv,"
+                        "code,timer_edge_ns,timer_rising")
     assert len(lines) == 51
     fields = lines[1].split(",")
     assert float(fields[1]) == pytest.approx(draws["untrimmed"][0] * 1e3, abs=1e-4)
     assert float(fields[4]) == pytest.approx(draws["trimmed"][0] * 1e3, abs=1e-4)
-    assert fields[6] == decks.release_cases()[1 + draws["case"][0]][0]
+    assert float(fields[5]) == pytest.approx(draws["frozen"][0] * 1e3, abs=1e-4)
+    assert float(fields[8]) == pytest.approx(draws["edge"][0] * 1e9, abs=0.1)
+    assert int(fields[9]) == int(draws["rising"][0])
+
+
+# timer edge over the span, the worst case and the frozen reset noise
+
+def test_edge_draws_are_weighted_by_the_time_each_case_stands_for():
+    # -30 mV to 100 ns, then a ramp to 0 at 1 us: beyond 20 mV up to 400 ns of rising edges, so 20 % of the
+    # draws; one share per case would give a third
+    release = {"edges": [0.0, 100e-9, 1e-6], "rising": [-30e-3, -30e-3, 0.0], "falling": [0.0, 0.0, 0.0]}
+    step, edge, rising = channel.release_draws(release, np.random.default_rng(5), 40000)
+    assert np.mean(np.abs(step) > 20e-3) == pytest.approx(0.2, abs=0.01)
+    assert np.mean(edge) == pytest.approx(0.5e-6, rel=0.02)
+    assert np.mean(rising) == pytest.approx(0.5, abs=0.01)
+    assert np.all(step[~rising] == 0)
+    swapped = {"edges": release["edges"], "rising": release["falling"], "falling": release["rising"]}
+    step, edge, rising = channel.release_draws(swapped, np.random.default_rng(5), 40000)
+    assert np.mean(np.abs(step) > 20e-3) == pytest.approx(0.2, abs=0.01)
+    assert np.all(step[rising] == 0)
+
+
+def test_edge_draws_refuse_a_garbled_curve():
+    rng = np.random.default_rng(1)
+    with pytest.raises(ModelError, match="edges must rise"):
+        channel.release_draws({"edges": [1e-6, 0.0], "rising": [0, 0], "falling": [0, 0]}, rng, 10)
+    with pytest.raises(ModelError, match="every edge"):
+        channel.release_draws({"edges": [0.0, 1e-6], "rising": [0, 0, 0], "falling": [0, 0]}, rng, 10)
+
+
+def test_worst_release_case_in_both_orders():
+    edges = [0.0, 150e-9, 900e-9]
+    release = {"edges": edges, "rising": [-3e-3, -17e-3, 2e-3], "falling": [6e-3, -1e-3, 4e-3]}
+    assert channel.worst_release(release) == (-17e-3, 150e-9, True)
+    swapped = {"edges": edges, "rising": release["falling"], "falling": release["rising"]}
+    assert channel.worst_release(swapped) == (-17e-3, 150e-9, False)
+    positive = {"edges": edges, "rising": [1e-3, 2e-3, -3e-3], "falling": [-2e-3, 0.0, 9e-3]}
+    assert channel.worst_release(positive) == (9e-3, 900e-9, False)
+
+
+def test_frozen_noise_is_added_to_the_released_offset():
+    # every draw 15 mV low after the release: within 20 mV unless the frozen noise takes it 5 mV further
+    p = known_parameters()
+    count = len(decks.RELEASE_POINTS)
+    p["release"]["rising"] = p["release"]["falling"] = [-15e-3] * count
+    figures, draws = channel.figures(p, draws=4000, seed=3)
+    sigma = channel.frozen_noise(p)[0]
+    assert sigma == pytest.approx(6.2e-3, rel=0.01)
+    assert np.std(draws["frozen"]) == pytest.approx(sigma, rel=0.05)
+    assert figures["cal_yield_pct"] == pytest.approx(100.0, abs=0.5)
+    released = draws["released"]
+    expected = np.mean([0.5 * (math.erf((20e-3 - level) / (math.sqrt(2) * sigma))
+                               - math.erf((-20e-3 - level) / (math.sqrt(2) * sigma))) for level in released])
+    assert figures["cal_yield_frozen_pct"] == pytest.approx(100 * expected, abs=1.5)
+    assert figures["cal_yield_frozen_pct"] == pytest.approx(78, abs=4)
+    assert draws["trimmed_frozen"] == pytest.approx(calibration.worse(released + draws["frozen"], draws["settled"]))
