@@ -205,11 +205,13 @@ RELEASE_LAG = 3.5e-9
 RELEASE_AFTER = (RELEASE_OPEN + 20e-6, RELEASE_OPEN + 30e-6)
 TIMER_PERIOD = 20e-6
 # timer edges against the clock edge that opens cal_reset, over the span in which an edge moves the step:
-# from 2 us before it, because the reset loop has not settled a supply step by then, to 2.5 us after,
-# where the step is back at its level without an edge; closer where the step turns
-RELEASE_POINTS = [time * 1e-9 for time in (-2000, -1000, -500, -200, 0, 150, 400, 650, 900, 1100, 1800, 2500)]
-# the 5 us before the earliest edge hold no timer edge of any case
-RELEASE_BEFORE = (RELEASE_OPEN + RELEASE_POINTS[0] - 5e-6, RELEASE_OPEN + RELEASE_POINTS[0])
+# from 3 us before it, because the reset loop has not settled a supply step by then (at ss_1v70_0c the
+# worst edge is 500 ns early), to 2.5 us after, where the step is back at its level without an edge;
+# closer where the step turns
+RELEASE_POINTS = [time * 1e-9 for time in (-3000, -2000, -1500, -1000, -750, -500, -200, 0, 150, 400, 650, 900,
+                                           1100, 1800, 2500)]
+# the 4 us before the earliest edge hold no timer edge of any case
+RELEASE_BEFORE = (RELEASE_OPEN + RELEASE_POINTS[0] - 4e-6, RELEASE_OPEN + RELEASE_POINTS[0])
 # the last whole timer period of the run, after the first timer edge of every case
 SUPPLY_WINDOW = (RELEASE_AFTER[1] - TIMER_PERIOD, RELEASE_AFTER[1])
 DISTURBANCE = ("vspike_rise", "vspike_fall", "vtimer")

@@ -416,17 +416,17 @@ def test_timer_edge_of_each_polarity_lands_in_the_opening():
     cases = decks.release_cases()
     assert cases[0] == ("quiet", None, None)
     names = [name for name, _, _ in cases[1:]]
-    assert names[:2] == ["rise_m2000", "rise_m1000"] and names[-1] == "fall_2500"
+    assert names[:2] == ["rise_m3000", "rise_m2000"] and names[-1] == "fall_2500"
     assert len(names) == 2 * len(decks.RELEASE_POINTS) == len(set(names))
 
 
 def test_release_windows_hold_no_timer_edge_of_the_wrong_case():
     # the level before the release ends at the earliest edge, and the supply's mean is one whole timer period
-    assert decks.RELEASE_BEFORE == pytest.approx((15e-6, 20e-6))
+    assert decks.RELEASE_BEFORE == pytest.approx((15e-6, 19e-6))
     assert decks.SUPPLY_WINDOW[1] - decks.SUPPLY_WINDOW[0] == pytest.approx(decks.TIMER_PERIOD)
     corner = {"header": "header.spice", "netlist": "cells.spice", "root": str(CASES.parent.parent), "vdd": 1.8}
     text = decks.release(corner, [("rise_2500", 2.5e-6, True)]).text
-    assert "from=1.5e-05 to=2e-05" in text and "from=3.2e-05 to=5.2e-05" in text
+    assert "from=1.5e-05 to=1.9e-05" in text and "from=3.2e-05 to=5.2e-05" in text
     with pytest.raises(ModelError, match="timer edge"):
         decks.release(corner, [("rise_4000", 4e-6, True)])
 
