@@ -4,37 +4,62 @@ The first model took the offset after trim as the settled output at the final co
 
 ## Release term
 
-The model bench now runs nine transients of the channel (ip/kelsense.sp with the extracted LNA, trim code 16, the logic as sources into the kit's buffer cells, cal_reset_b through the starved inverter in the LNA). cal_short and cal_search fall on a rising clock edge, and cal_reset falls 20.5 cycles later on a falling edge, as cal_fsm sequences them. The step is the mean of vout - vmid from 20 to 30 us after the release less its mean over the 5 us before. One run has no disturbance. The other eight have the spikes and timer of benches/fixture_logic.sp, with a timer edge of either polarity at 150, 400, 650 or 900 ns after the clock edge, as the testbench's seeds place it.
+The model bench runs transients of the channel (ip/kelsense.sp with the extracted LNA, trim code 16, the logic as sources into the kit's buffer cells, cal_reset_b through the starved inverter in the LNA), one deck for each case and two decks at a time. cal_short and cal_search fall on a rising clock edge, and cal_reset falls 20.5 cycles later on a falling edge, as cal_fsm sequences them. The step is the mean of vout - vmid from 20 to 30 us after the release less its mean over the 4 us before the earliest timer edge. One run has no disturbance. The others have the spikes and timer of benches/fixture_logic.sp, with one timer edge of either polarity at each of 15 times against the clock edge that opens cal_reset.
 
-Each Monte Carlo draw is given one of the eight disturbed steps, chosen uniformly with the draw's seed, and adds it to its settled offset after trim. The offset after trim is the worse of the released and the settled error, as offset_mv of the calibration testbench.
+| Timer edge, ns | -3000 | -2000 | -1500 | -1000 | -750 | -500 | -200 | 0 | 150 | 400 | 650 | 900 | 1100 | 1800 | 2500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c rising | -3.5 | -3.2 | -4.3 | -7.7 | -10.7 | -13.8 | -17.4 | -17.9 | -16.9 | -12.6 | -7.4 | -2.4 | -2.4 | -5.8 | -5.6 |
+| tt_1v80_27c falling | -8.2 | -8.4 | -7.2 | -3.6 | -0.7 | +2.7 | +5.9 | +6.3 | +5.7 | +1.8 | -3.5 | -8.6 | -9.5 | -5.8 | -5.8 |
+| ss_1v70_0c rising | -1.2 | -4.7 | -9.4 | -15.7 | -18.4 | -19.2 | -16.4 | -12.2 | -7.4 | -0.8 | +3.8 | +1.8 | -1.4 | -3.7 | -3.9 |
+| ss_1v70_0c falling | -6.1 | -2.4 | +2.4 | +8.7 | +11.3 | +11.9 | +8.9 | +4.5 | +1.0 | -5.6 | -10.8 | -9.7 | -6.4 | -3.6 | -3.5 |
+| ff_1v90_70c rising | -1.0 | +0.1 | +0.3 | +0.3 | -0.5 | -2.2 | -5.5 | -8.0 | -10.5 | -11.0 | -8.4 | -4.4 | -2.2 | -2.4 | -2.6 |
+| ff_1v90_70c falling | -3.2 | -4.3 | -4.8 | -4.6 | -3.7 | -1.9 | +1.7 | +4.4 | +6.0 | +7.0 | +4.6 | +0.9 | -1.8 | -2.1 | -1.9 |
 
-| Step at vout, mV (model bench) | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
-|---|---|---|---|
-| no disturbance | -5.9 | -3.1 | -3.6 |
-| rising timer edge at 150, 400, 650, 900 ns | -16.8, -12.7, -8.3, -3.4 | -6.8, -0.4, +4.3, +2.4 | -11.6, -11.9, -9.5, -6.8 |
-| falling timer edge at 150, 400, 650, 900 ns | +5.3, +1.6, -3.1, -7.8 | +2.3, -3.9, -9.3, -8.5 | +4.2, +5.0, +2.9, +0.2 |
-| mean and sigma of the eight | -5.6, 7.3 | -2.5, 5.3 | -3.4, 7.3 |
+Steps at vout in mV, model bench (make yield, doc/records/yield.txt). Without a disturbance the step is -5.9, -4.1 and -2.3 mV.
 
-At tt_1v80_27c the disturbed steps lie nearly symmetrically about the quiet one, so the disturbance acts on the held charge as a linear response to the timer step.
+The span starts 3 us before the opening edge, because the reset loop has not settled a supply step when reset_gate begins to fall. At ss_1v70_0c the slow loop moves the worst edge to 500 ns before the opening, and an edge at -1000 ns still gives -15.7 mV. From about 1.8 us after the opening edge the step is back at its level without an edge, although reset_gate takes about 6.5 us to fall at tt_1v80_27c. Far from the opening the step lies about 2.5 mV above or below the one without a disturbance, because the supply is 10 mV higher or lower while the switches open and during the 20 to 30 us window.
+
+| Corner | worst step | timer edge |
+|---|---|---|
+| tt_1v80_27c | -17.9 mV | rising, 0 ns |
+| ss_1v70_0c | -19.2 mV | rising, -500 ns |
+| ff_1v90_70c | -11.0 mV | rising, +400 ns |
+
+The four edges of the calibration testbench (150 to 900 ns) hold none of these worst cases.
+
+Each Monte Carlo draw takes a timer edge at a uniformly drawn time of the span and of either polarity with equal chance. Its step is interpolated linearly between the two sampled edges beside it, so each sampled case stands for the time up to its neighbours, however unequal the spacing. The draw adds the step to its settled offset after trim. The offset after trim is the worse of the released and the settled error, as offset_mv of the calibration testbench. The span conditions every draw on a timer edge near the opening, which is pessimistic for a timer with a period far above the span's 5.5 us.
+
+## Frozen reset noise
+
+A transient simulation has no device noise, so cal_yield, like the testbench's offset, leaves out the noise held at the release. The model estimates it as kT/C of both LNA input nodes and the amplifier's noise in the reset loop up to pi/2 times the loop's crossover, times the noise gain and stage 2. This is an upper estimate from .noise in the reset configuration. It decays with the same slow pole as the release step, so it is whole 20 to 30 us after the release. cal_yield_frozen adds one normal draw of it to each draw's released offset.
+
+| Corner | frozen noise at vout | cal_yield | cal_yield_frozen | worst draw with frozen noise |
+|---|---|---|---|---|
+| tt_1v80_27c | 6.2 mVrms | 99.77 % | 95.75 % | -37.7 mV |
+| ss_1v70_0c | 5.8 mVrms | 99.11 % | 95.20 % | -36.0 mV |
+| ff_1v90_70c | 6.7 mVrms | 100 % | 98.64 % | -32.3 mV |
+
+cal_yield_frozen is a stretch row and misses at every corner. With the timer edges of the earlier model (150 to 900 ns, one share each) and the previous layout it gave 93.4, 98.9 and 95.6 %.
 
 ## Comparison with the calibration testbench
 
-Magnitude of the offset after trim (doc/records/yield.txt, model, 20,000 draws, against doc/records/mismatch.txt, 30 seeds, LNA extracted and other blocks schematic):
+Magnitude of the offset after trim, model (make yield, 20,000 draws, without frozen noise) against the calibration testbench (make mismatch, 30 seeds, LNA extracted and other blocks schematic, the record on the layout with the deep n-well follower):
 
-| Corner | model mean, sigma, worst (mV) | testbench mean, sigma, worst (mV) | model yield |
+| Corner | model mean, sigma, worst (mV) | testbench mean, sigma, worst (mV) | cal_yield |
 |---|---|---|---|
-| tt_1v80_27c | 7.5, 4.9, 22.7 | 7.1, 5.2, 19.7 | 99.76 % |
-| ss_1v70_0c | 5.0, 3.0, 15.0 | 5.9, 3.3, 15.0 | 100 % |
-| ff_1v90_70c | 6.7, 3.9, 17.8 | 7.3, 5.1, 19.0 | 100 % |
+| tt_1v80_27c | 6.7, 3.9, 22.8 | 8.2, 5.7, 20.7 | 99.77 % |
+| ss_1v70_0c | 6.5, 4.8, 23.7 | 6.2, 4.0, 18.0 | 99.11 % |
+| ff_1v90_70c | 3.6, 2.5, 17.0 | 7.9, 5.1, 19.9 | 100 % |
 
-Before the release term the model gave 1.6, 1.5 and 1.7 mV of sigma (signed) and a worst draw of 6.3, 6.1 and 8.1 mV. cal_yield stays met at every corner.
+With the four edges of the earlier model the figures at tt_1v80_27c were 7.5, 4.9 and 22.7 mV and a yield of 99.76 % on the previous layout. The span lowers the mean at tt_1v80_27c and ff_1v90_70c, mainly because edges far from the opening add steps near the quiet one, and raises the spread at ss_1v70_0c, where the worst edges lie before the opening. At ff_1v90_70c the step without a disturbance also fell from -3.6 to -2.3 mV with the layout. At ff_1v90_70c the testbench's steps are larger than the model's, which the mismatch of the release step accounts for (see below).
 
 ## Mean before trim
 
-The model's mean before trim was 2.3 to 2.5 mV more negative than the testbench at every corner. The disturbed supply's mean is 4.6 mV above vdd (the 10 mV timer square wave at half duty, less the spikes), as the release transients measure it. vcm is pre-charged to 5/18 of that mean while vmid is not disturbed, so vout rests 1.8 times 5/18 of it, 2.3 mV, higher. The model now adds this term, and the means are -4.2, -3.5 and -5.9 mV against -4.0, -3.3 and -5.9 mV from the testbench.
+The model's mean before trim was 2.3 to 2.5 mV more negative than the testbench at every corner. The disturbed supply's mean is 4.6 mV above vdd (the 10 mV timer square wave at half duty, less the spikes), as the release transients measure it over one whole timer period. vcm is pre-charged to 5/18 of that mean while vmid is not disturbed, so vout rests 1.8 times 5/18 of it, 2.3 mV, higher. The model adds this term.
 
 ## Not modelled
 
 - The release step is simulated without mismatch. The testbench's steps differ by several millivolts between seeds with the same timer case, so the model's spread is somewhat small.
 - The supply disturbance at the comparator's decisions. In the testbench the settled offset moves by about 2 mV with the timer's polarity.
 - The release at other codes than 16, and the drift of vcm during the search.
+- Timer edges outside the span and a timer without an edge near the opening.
