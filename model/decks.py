@@ -53,15 +53,23 @@ def head(title, corner, mismatch=False):
     return lines
 
 
-def channel_noise(corner):
-    """The channel's .noise in the configuration of benches/noise.sp, in run."""
-    root = Path(corner["root"])
+def analog_top(root):
+    """The analog top without its includes, and the kit's standard cells that it instantiates."""
     top = (root / "ip" / "kelsense.sp").read_text()
     cells = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", top)))
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if "PDK_ROOT" not in os.environ:
+        raise ModelError("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     if not library.is_file():
         raise ModelError(f"no standard cell netlist {library}")
     top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
+    return top, subcircuits(library, cells)
+
+
+def channel_noise(corner):
+    """The channel's .noise in the configuration of benches/noise.sp, in run."""
+    root = Path(corner["root"])
+    top, library_cells = analog_top(root)
 
     bench = (root / "benches" / "noise.sp").read_text().splitlines()
     if ".control" not in bench:
@@ -76,7 +84,7 @@ def channel_noise(corner):
         body.append(line)
 
     lines = head("channel noise in run, as benches/noise.sp", corner)
-    lines += [subcircuits(library, cells), top, ""] + body
+    lines += [library_cells, top, ""] + body
     lines += [
         ".control",
         "set num_threads=1",
@@ -259,18 +267,13 @@ def release(corner, cases, name="release.sp"):
     """Copies of the channel at code 16 through the release, each on its own supply; the quiet copy has no
     disturbance, the others the fixture's spikes and timer with a timer edge inside the opening."""
     root = Path(corner["root"])
-    top = (root / "ip" / "kelsense.sp").read_text()
-    cells = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", top)))
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise ModelError(f"no standard cell netlist {library}")
-    top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
+    top, library_cells = analog_top(root)
     sources, level = disturbance(root)
     vdd = corner["vdd"]
     edge = lambda time: f"{time:.6g} {vdd!r} {time + 2e-9:.6g} 0"
 
     lines = head("channel copies through the release of cal_reset", corner)
-    lines += [subcircuits(library, cells), top, ""]
+    lines += [library_cells, top, ""]
     lines += [
         f"vshort short 0 pwl(0 {vdd!r} {edge(RELEASE_SHORT + RELEASE_LAG)})",
         f"vsearch search 0 pwl(0 {vdd!r} {edge(RELEASE_SHORT + RELEASE_LAG)})",
