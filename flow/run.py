@@ -133,8 +133,9 @@ def parse_layout(text):
 def run_logged(command, log, minutes, env=None):
     with open(log, "w") as stream:
         try:
+            # yosys-abc can hang where TERM is unset or dumb and TMPDIR is long, so it gets a short TMPDIR
             result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
-                                    env=env, timeout=60 * minutes)
+                                    env=dict(env or os.environ, TMPDIR="/tmp"), timeout=60 * minutes)
         except subprocess.TimeoutExpired:
             raise FlowError(f"{command[0]} timed out after {minutes} min, see {log}")
         except OSError as error:
