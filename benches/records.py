@@ -95,15 +95,21 @@ def record(bench_folder, requests):
 BY_SEED = re.compile(r"^(\S+) ([a-z_0-9]+) by seed: (.+)$")
 
 
-def values_by_seed(path, name):
-    """{corner: [values in seed order]} of one figure from a record written by record()."""
+def values_by_seed(path, name, bench=None):
+    """{corner: [values in seed order]} of one figure from a record written by record(), under the commands
+    of one bench when bench is given, because two benches can print a figure of the same name."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no record {path}")
     found = {}
+    current = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("$ "):
+            fields = line.split()
+            current = fields[4] if len(fields) > 4 else None
+            continue
         match = BY_SEED.match(line)
-        if not match or match.group(2) != name:
+        if not match or match.group(2) != name or (bench is not None and current != bench):
             continue
         try:
             values = [float(field) for field in match.group(3).split()]

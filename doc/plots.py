@@ -91,8 +91,8 @@ def model_draws(corner):
 
 def offset_histograms():
     record = ROOT / "doc" / "records" / "mismatch.txt"
-    before = values_by_seed(record, "untrimmed_mv")
-    after = values_by_seed(record, "offset_mv")
+    before = values_by_seed(record, "untrimmed_mv", "calibration")
+    after = values_by_seed(record, "offset_mv", "calibration")
     corners = ["tt_1v80_27c", "ss_1v70_0c", "ff_1v90_70c"]
     figure, axes = plt.subplots(2, 3, figsize=(9, 4.6), sharex="row", sharey="row")
     for column_index, corner in enumerate(corners):

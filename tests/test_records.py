@@ -100,3 +100,15 @@ def test_values_by_seed_missing_or_garbled_fail(tmp_path):
     path.write_text("tt_1v80_27c code by seed: 16 17\n")
     with pytest.raises(RecordError, match="no values of offset_mv"):
         values_by_seed(path, "offset_mv")
+
+
+def test_values_by_seed_of_one_bench_when_two_print_the_name(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("$ signoff sim signoff/kelsense.toml calibration --corner tt_1v80_27c --samples 2\n"
+                    "tt_1v80_27c offset_mv by seed: 12.5 3.25\n"
+                    "$ signoff sim benches/records.toml comparator_offset --corner tt_1v80_27c --samples 2\n"
+                    "tt_1v80_27c offset_mv by seed: 0.5 -1\n")
+    assert values_by_seed(path, "offset_mv", "calibration") == {"tt_1v80_27c": [12.5, 3.25]}
+    assert values_by_seed(path, "offset_mv", "comparator_offset") == {"tt_1v80_27c": [0.5, -1.0]}
+    with pytest.raises(RecordError, match="recorded twice"):
+        values_by_seed(path, "offset_mv")
