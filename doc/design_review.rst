@@ -150,12 +150,12 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC4
      - A 4 mV tone at 200 Hz moves the mean of vout by -236 mV at ff_1v90_70c, +147 mV at tt_1v80_27c and +243 mV at ss_1v70_0c. The diffusions on the inverting input are forward-biased by the output swing inside the output's well, and the pseudo-resistors conduct unequally on the two half-cycles.
      - breaks the output level after calibration
-     - Met on the schematic without mismatch, +6.9 and +13.1 mV at tt_1v80_27c and ff_1v90_70c. The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. With the LNA drawn, the pair's well had 126 fF to its deep n-well at vdd; that deep n-well is now driven by a follower of the pair's middle node (middle_dnw). The shift, read after 3.5 s of tone where it has settled, is +29.1, +32.2 and +21.2 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, from the gate bias chain of the pair and its matching. After 0.42 s at tt_1v80_27c it is 11.9 mV at 200 Hz and 32.3 mV at 1 kHz (make fullscale_band), so the bias chain's slewing at higher tone frequencies adds to it. Listed (see the failure note on the LNA output level under a full-scale tone).
+     - Met on the schematic without mismatch, +18.6 and +12.3 mV at tt_1v80_27c and ff_1v90_70c after 3.5 s of tone (make bipolar). The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. With the LNA drawn, the pair's well had 126 fF to its deep n-well at vdd; that deep n-well is now driven by a follower of the pair's middle node (middle_dnw). The shift, read after 3.5 s of tone where it has settled, is +29.1, +32.2 and +21.2 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, from the gate bias chain of the pair and its matching. After 0.42 s at tt_1v80_27c it is 11.9 mV at 200 Hz and 32.3 mV at 1 kHz (make fullscale_band), so the bias chain's slewing at higher tone frequencies adds to it. Listed (see the failure note on the LNA output level under a full-scale tone).
      - fullscale (fullscale_shift_mv after 3.5 s, own row fullscale_shift, listed); make mismatch; make fullscale_band (1 kHz and 5 kHz)
    * - FC5
      - Drawn, the output's isolated p-well is the base of a vertical NPN with the n+ diffusions on the inverting input as emitters and the deep n-well at vdd as collector. Capacitance-only extraction leaves it out.
      - adds to FC4 in silicon
-     - Simulated. benches/bipolar.py writes a copy of the network with the kit's npn_05v5 (1 um by 1 um emitter, larger than any of the diffusions) on each of the 34 n+ diffusions in an isolated p-well, with the collector on the deep n-well as drawn (middle_dnw under the low-pass pair, vdd under the settled and vcm wells). On the schematic after 0.42 s of tone the shift is +6.4 mV with the npn devices against +6.9 mV without at tt_1v80_27c, and +11.2 against +13.1 mV at ff_1v90_70c. Before the follower, with every deep n-well at vdd, a scratch copy of the same kind gave +118 and +148 mV, and with each deep n-well held ideally 1 V above its well +7.2 and +11.5 mV, so the npn's collector capacitance and not its bipolar action made the difference.
+     - Simulated. benches/bipolar.py writes a copy of the network with the kit's npn_05v5 (1 um by 1 um emitter, larger than any of the diffusions) on each of the 34 n+ diffusions in an isolated p-well, with the collector on the deep n-well as drawn (middle_dnw under the low-pass pair, vdd under the settled and vcm wells). On the schematic after 3.5 s of tone the shift is +18.9 mV with the npn devices against +18.6 mV without at tt_1v80_27c, and +10.9 against +12.3 mV at ff_1v90_70c. Before the follower, with every deep n-well at vdd, a scratch copy of the same kind gave +118 and +148 mV, and with each deep n-well held ideally 1 V above its well +7.2 and +11.5 mV, so the npn's collector capacitance and not its bipolar action made the difference.
      - make bipolar (doc/records/bipolar.txt)
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.
