@@ -115,34 +115,17 @@ xc_settled settled vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * floating gate bias of the low-pass pair
 * A pfet follower and a matched pfet diode copy middle to middle_copy without drawing current from it,
 * and a replica of one pair device, diode-connected on middle_copy in its own p-well, sets lp_gate.
-* The two pfets share an n-well on middle_dnw, 0.1 V above lp_feed, so that the well's capacitance to
-* the substrate (30 fF) loads the deep n-well driver and not lp_feed.
 * gm/ID 25, 174 pA
 xp_lp_feed lp_feed ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 * gm/ID 25, 87 pA each
-xp_lp_follower vss middle lp_feed middle_dnw sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_lp_copy middle_copy middle_copy lp_feed middle_dnw sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_lp_follower vss middle lp_feed lp_feed sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_lp_copy middle_copy middle_copy lp_feed lp_feed sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gm/ID 24, 130 pA: takes the copy diode's current and the replica's
 xn_lp_sink middle_copy ps_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * gm/ID 27, 43 pA
 xp_lp_gate lp_gate ps_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * gm/ID 26, 43 pA: replica
 xn_lp_replica lp_gate lp_gate middle_copy middle_copy sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* deep n-well under the middle and middle_copy wells
-* A pfet follower of middle drives the deep n-well and its n-well ring (middle_dnw), so that the 126 fF
-* of the middle well to it carries no signal and the low-pass pair stays symmetric. The follower's gm
-* carries the capacitance of the deep n-well and the n-wells on middle_dnw to the substrate, 0.24 pF in
-* the extraction, with 1.3 % of the swing left across the well junction at 5 kHz. middle_dnw sits 0.7 to
-* 0.9 V above middle.
-* gm/ID 26, 16 nA: a third of xn_ps_1
-xn_dnw_sink dnw_bias ps_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* gm/ID 20, 16 nA, about 0.1 V of headroom for the source below
-xp_dnw_diode dnw_bias dnw_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* gm/ID 20, 32 nA, two units against one
-xp_dnw_source middle_dnw dnw_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
-* gm/ID 20, 32 nA, gm 0.64 uS, in its own n-well at middle_dnw
-xp_dnw_follower vss middle middle_dnw middle_dnw sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pseudo-resistor gate bias
 * The replica carries 21 pA with its source at vcm, and the pseudo-resistors share its gate, so their

@@ -546,7 +546,7 @@ set row_v -105.0
 set channel {}
 set k 0
 foreach net {vdd ib ps_1 ps_2 replica_drain follower_sink starve cal_reset_b cal_short cal_short_b
-        inp inn pseudo_gate vcm vss reset_gate} {
+        inp inn pseudo_gate vcm lp_feed lp_gate middle_copy vss reset_gate} {
     dict set channel $net [expr {$row_v+9.0+$k}]
     incr k
 }
@@ -635,6 +635,8 @@ proc row_device {name type w l nf u nets} {
 row_device ps_p1 p 0.5 16 1 13.0 {vdd ib ps_1}
 row_device ps_p2 p 2 4 6 38.0 {vdd ps_2 ps_2}
 row_device ps_p3 p 2 4 1 57.0 {vdd ps_2 replica_drain}
+row_device lp_gate_p p 2 4 2 67.5 {vdd ps_2 lp_gate}
+row_device lp_feed_p p 2 4 8 93.1 {vdd ps_2 lp_feed}
 row_device release_p p 1 0.15 1 115.1 {vdd cal_reset_b reset_gate}
 row_device short_p p 4 0.15 1 120.1 {inp cal_short_b inn}
 row_device short_n n 4 0.15 1 125.1 {inp cal_short inn}
@@ -645,9 +647,9 @@ row_device starve n 10 1 3 149.1 {vss ps_1 starve}
 row_device ps_n2 n 0.5 20 1 164.1 {vss ps_1 ps_2}
 row_device sink_a n 0.5 20 1 187.1 {follower_sink ps_1 pseudo_gate}
 row_device sink_b n 0.5 20 1 210.1 {vss ps_1 follower_sink}
+row_device lp_sink n 0.5 20 1 233.1 {vss ps_1 middle_copy}
 
-# isolated p-wells: deep n-well 1.03 um beyond the holes and n-well over the rest of it, with an n-tap ring
-# that the caller ties (vdd, or middle_dnw under the low-pass pair)
+# isolated p-wells: deep n-well 1.03 um beyond the holes and n-well over the rest of it, with an n-tap ring on vdd
 proc isolated_well {x1 y1 x2 y2 {holes {}}} {
     set d1 [expr {$x1-1.03}]; set e1 [expr {$y1-1.03}]; set d2 [expr {$x2+1.03}]; set e2 [expr {$y2+1.03}]
     rect dnwell $d1 $e1 $d2 $e2
@@ -860,9 +862,16 @@ hwire metal1 $copy_y [expr {$ring_left+0.1}] [expr {$xm-10.03}] 0.23
 rect metal1 [expr {$xm+9.9}] [expr {$copy_y+0.6}] [expr {$xm+10.26}] [expr {$copy_y+1.14}]
 via via1 [expr {$xm-4.0}] [expr {$copy_y+1.025}]
 vwire metal2 [expr {$xm-4.0}] [expr {[lp_y 1]+1.025}] 141.0 0.32
-stack [expr {$xm-4.0}] 141.0 2 4
+hwire metal2 141.0 -39.5 [expr {$xm-4.0}] 0.32
+link lp_gate -39.5 141.0
+via via1 $ring_left $copy_y
+hwire metal2 $copy_y -39.5 $ring_left 0.32
+link middle_copy -39.5 $copy_y
+# deep n-well ring to vdd
+stack -15.0 [lindex $middle_ring 1] 1 4
+vwire metal4 -13.6 $vdd_y [lindex $middle_ring 1] 1.0
 
-# pfet follower of middle and its diode copy on middle_copy, ABBA in one n-well at middle_dnw
+# pfet follower of middle and its diode copy on middle_copy, ABBA in one n-well at lp_feed
 set pair_cell [device pfet_01v8 w 1 l 4 nf 4 guard 0]
 set xp $xm
 set yp 148.5
@@ -881,19 +890,16 @@ rect metal1 [expr {$xp-0.115}] [expr {$yp-0.82}] [expr {$xp+0.115}] [expr {$yp-0
 via via1 $xp [expr {$yp-0.82}]
 vwire metal2 $xp 137.05 [expr {$yp-0.82}] 0.32
 via via1 $xp 137.05
-# shared source stripes on lp_feed, bridged on metal3 over the copy's drain and out to the west
-set bridge_y [expr {$yp-1.8}]
+# shared source stripes to the tap ring
 foreach s {-1 1} {
     set x [expr {$xp+$s*4.29}]
     via via1 $x $yp
     vwire metal2 $x [expr {$yp-2.55}] $yp 0.32
-    via via2 $x $bridge_y
+    via via1 $x [expr {$yp-2.55}]
 }
-hwire metal3 $bridge_y [expr {$xp-13.2}] [expr {$xp+4.49}] 0.4
-# the well's ring to middle_dnw
-via via1 [expr {$xp+11.05}] 150.3
-hwire metal2 150.3 [expr {$xp+11.05}] -6.8 0.4
-via via2 -7.0 150.3
+via via1 [expr {$xp-11.05}] $yp
+hwire metal2 $yp [expr {$xp-13.0}] [expr {$xp-11.05}] 0.32
+link lp_feed [expr {$xp-13.0}] $yp
 # follower drains to vss
 set drain_y [expr {$yp-5.5}]
 foreach s {-1 1} {
@@ -905,148 +911,6 @@ foreach s {-1 1} {
 hwire metal3 $drain_y [expr {$xp-10.2}] [expr {$xp+8.78}] 0.4
 via via3 [expr {$xp-10.0}] $drain_y
 link4 vss [expr {$xp-9.8}] $drain_y
-
-# deep n-well driver above the follower pair: follower in its own n-well at middle_dnw, then the bias sink
-# and the source mirror in an n-well at vdd, all on one axis with the pair
-set xd $xp
-set yf 163.5
-set ys 207.0
-set yc 222.0
-set dnw_x -7.0
-set vss_x -13.0
-set ps_1_x -30.0
-set bias_x -22.0
-
-# follower, two 6/1 fingers with the drain in the middle
-place dnw_follower [device pfet_01v8 w 6 l 1 nf 2 guard 0] $xd $yf
-tap_ring nsc nsd [expr {$xd-5.0}] [expr {$yf-5.5}] [expr {$xd+5.0}] [expr {$yf+5.5}]
-rect nwell [expr {$xd-6.2}] [expr {$yf-6.7}] [expr {$xd+6.2}] [expr {$yf+6.7}]
-# gate from middle, up from its strap to the follower pair
-hwire metal1 [expr {$yf-3.32}] [expr {$xd-1.0}] [expr {$xd+1.0}] 0.23
-via via1 $xd [expr {$yf-3.32}]
-vwire metal2 $xd [expr {$yp+0.82}] [expr {$yf-3.32}] 0.32
-# sources and the well on middle_dnw, east to the deep n-well ring
-foreach s {-1 1} { via via1 [expr {$xd+$s*1.29}] [expr {$yf+1.5}] }
-via via1 [expr {$xd-4.55}] [expr {$yf+1.5}]
-hwire metal2 [expr {$yf+1.5}] [expr {$xd-4.55}] [expr {$dnw_x+0.2}] 0.4
-via via2 $dnw_x [expr {$yf+1.5}]
-set dnw_top [lindex $middle_ring 3]
-via via1 $dnw_x $dnw_top
-vwire metal2 $dnw_x $dnw_top [expr {$dnw_top+0.82}] 0.32
-via via2 $dnw_x [expr {$dnw_top+0.82}]
-vwire metal3 $dnw_x [expr {$dnw_top+0.82}] [expr {$yc+0.75}] 0.4
-# drain west to vss, which rises from the follower pair's drain line
-via via1 $xd [expr {$yf-1.5}]
-hwire metal2 [expr {$yf-1.5}] $xd [expr {$vss_x+0.2}] 0.4
-via via2 $vss_x [expr {$yf-1.5}]
-vwire metal3 $vss_x $drain_y 233.4 0.4
-via via3 $vss_x 233.4
-link4 vss $vss_x 233.4
-
-# gate bias sources of the low-pass pair, drawn here rather than in the column to keep lp_feed, lp_gate
-# and middle_copy short: their 23 fF to fixed nodes from the column added 11 mV to the full-scale shift
-# lp_sink on middle_copy, one 0.5/20 device
-set ys2 175.0
-set copy_x -9.155
-place lp_sink [device nfet_01v8 w 0.5 l 20 nf 1 guard 0] $xd $ys2
-tap_ring psc psd [expr {$xd-12.5}] [expr {$ys2-2.5}] [expr {$xd+12.5}] [expr {$ys2+2.5}]
-hwire metal1 $ys2 [expr {$xd-12.05}] [expr {$xd-10.145}] 0.23
-via via1 $vss_x [expr {$ys2-2.05}]
-vwire metal2 $vss_x [expr {$ys2-2.05}] [expr {$ys2-1.3}] 0.32
-via via2 $vss_x [expr {$ys2-1.3}]
-via via1 $xd [expr {$ys2+0.525}]
-hwire metal2 [expr {$ys2+0.525}] [expr {$ps_1_x-0.2}] $xd 0.32
-via via2 $ps_1_x [expr {$ys2+0.525}]
-via via1 [expr {$xd+10.145}] $ys2
-hwire metal2 $ys2 [expr {$xd+10.145}] [expr {$copy_x+0.2}] 0.4
-via via2 $copy_x $ys2
-via via1 $copy_x 137.05
-vwire metal2 $copy_x 137.05 137.9 0.32
-via via2 $copy_x 137.9
-vwire metal3 $copy_x 137.9 $ys2 0.4
-# xp_lp_feed in two rows of four 2/4 fingers about xp_lp_gate, two fingers, in one n-well at vdd
-set feed_cell [device pfet_01v8 w 2 l 4 nf 4 guard 0]
-set gate_cell [device pfet_01v8 w 2 l 4 nf 2 guard 0]
-set ps_2_x -10.3
-set feed_x [expr {$xp-13.0}]
-# lp_gate rises on metal4 over the wells at middle_dnw, clear of the substrate
-set lp_gate_x -22.6
-foreach {name row} {lp_feed_a 185.0 lp_gate 190.0 lp_feed_b 195.0} {
-    set nf [expr {$name eq "lp_gate" ? 2 : 4}]
-    place $name [expr {$nf == 2 ? $gate_cell : $feed_cell}] $xd $row
-    set first [expr {$xd-$nf*4.29/2}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$first+$i*4.29}]
-        if {$i % 2 == 0} { via via1 $x [expr {$row-0.5}] } else { via via1 $x [expr {$row+0.5}] }
-    }
-    via via1 [expr {$xd-11.05}] [expr {$row-0.5}]
-    hwire metal2 [expr {$row-0.5}] [expr {$xd-11.05}] [expr {$first+$nf*4.29+0.2}] 0.4
-    hwire metal1 [expr {$row+1.32}] [expr {$first+0.3}] [expr {$ps_2_x+0.16}] 0.23
-    via via1 $ps_2_x [expr {$row+1.32}]
-    if {$nf == 2} {
-        hwire metal2 [expr {$row+0.5}] [expr {$lp_gate_x-0.2}] $xd 0.4
-    } else {
-        hwire metal2 [expr {$row+0.5}] [expr {$feed_x-0.2}] [expr {$first+3*4.29}] 0.4
-        via via2 $feed_x [expr {$row+0.5}]
-    }
-}
-tap_ring nsc nsd [expr {$xd-11.5}] 181.0 [expr {$xd+11.5}] 199.0
-rect nwell [expr {$xd-12.7}] 179.8 [expr {$xd+12.7}] 200.2
-vwire metal2 $ps_2_x 186.32 196.9 0.32
-via via2 $ps_2_x 196.9
-vwire metal3 $ps_2_x 196.9 234.6 0.4
-via via3 $ps_2_x 234.6
-link4 ps_2 $ps_2_x 234.6
-vwire metal3 $feed_x $bridge_y 195.5 0.4
-vwire metal4 [expr {$xm-3.3}] 141.0 190.5 0.4
-via via3 [expr {$xm-3.3}] 190.5
-hwire metal3 190.5 [expr {$xm-3.5}] [expr {$lp_gate_x+0.2}] 0.4
-via via2 $lp_gate_x 190.5
-# the ring and the sources to vdd
-via via1 -12.0 198.55
-vwire metal2 -12.0 198.55 199.3 0.32
-via via2 -12.0 199.3
-vwire metal3 -12.0 199.3 231.0 0.4
-
-# bias sink from ps_1, two 5/1 fingers
-place dnw_sink [device nfet_01v8 w 5 l 1 nf 2 guard 0] $xd $ys
-tap_ring psc psd [expr {$xd-5.0}] [expr {$ys-5.0}] [expr {$xd+5.0}] [expr {$ys+5.0}]
-foreach s {-1 1} { via via1 [expr {$xd+$s*1.29}] [expr {$ys-1.25}] }
-via via1 [expr {$xd-4.55}] [expr {$ys-1.25}]
-hwire metal2 [expr {$ys-1.25}] [expr {$xd-4.55}] [expr {$vss_x+0.2}] 0.4
-via via2 $vss_x [expr {$ys-1.25}]
-hwire metal1 [expr {$ys+2.775}] [expr {$xd-1.0}] [expr {$xd+1.0}] 0.23
-via via1 [expr {$xd+0.645}] [expr {$ys+2.775}]
-hwire metal2 [expr {$ys+2.775}] [expr {$ps_1_x-0.2}] [expr {$xd+0.645}] 0.32
-via via2 $ps_1_x [expr {$ys+2.775}]
-vwire metal3 $ps_1_x $ys2 232.2 0.4
-via via3 $ps_1_x 232.2
-link4 ps_1 $ps_1_x 232.2
-via via1 $xd [expr {$ys+1.25}]
-hwire metal2 [expr {$ys+1.25}] [expr {$bias_x-0.2}] $xd 0.4
-via via2 $bias_x [expr {$ys+1.25}]
-
-# source mirror, six 3/1 fingers sharing the gate: drains middle_dnw, dnw_bias, middle_dnw from the west
-place dnw_mirror [device pfet_01v8 w 3 l 1 nf 6 guard 0] $xd $yc
-tap_ring nsc nsd [expr {$xd-6.2}] [expr {$yc-4.0}] [expr {$xd+6.2}] [expr {$yc+4.0}]
-rect nwell [expr {$xd-7.4}] [expr {$yc-5.2}] [expr {$xd+7.4}] [expr {$yc+5.2}]
-foreach i {0 2 4 6} { via via1 [expr {$xd+($i-3)*1.29}] [expr {$yc-0.75}] }
-via via1 [expr {$xd+5.75}] [expr {$yc-0.75}]
-hwire metal2 [expr {$yc-0.75}] [expr {$xd-3.87}] -11.8 0.4
-foreach i {1 5} { via via1 [expr {$xd+($i-3)*1.29}] [expr {$yc+0.75}] }
-hwire metal2 [expr {$yc+0.75}] [expr {$xd-2.58}] [expr {$dnw_x+0.2}] 0.4
-via via2 $dnw_x [expr {$yc+0.75}]
-# diode: the middle drain to the gate strap
-hwire metal1 [expr {$yc+1.82}] [expr {$xd-3.225}] [expr {$xd+3.225}] 0.23
-rect metal1 [expr {$xd-0.115}] [expr {$yc+0.5}] [expr {$xd+0.115}] [expr {$yc+1.82}]
-via via1 [expr {$xd-1.3}] [expr {$yc+1.82}]
-hwire metal2 [expr {$yc+1.82}] [expr {$bias_x-0.2}] [expr {$xd-1.3}] 0.32
-via via2 $bias_x [expr {$yc+1.82}]
-vwire metal3 $bias_x [expr {$ys+1.25}] [expr {$yc+1.82}] 0.4
-# sources and the well to vdd
-via via2 -12.0 [expr {$yc-0.75}]
-via via3 -12.0 231.0
-link4 vdd -12.0 231.0
 
 # pseudo_gate capacitor, top plate west on metal5 to the channel, bottom plate on vcm
 set pg_cap_x -55.0

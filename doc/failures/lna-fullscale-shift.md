@@ -77,3 +77,7 @@ On the schematic, which has no well or wiring capacitance, the shift is +6.9 mV 
 At tt_1v80_27c and ss_1v70_0c the feedback network's slow pole is about 0.7 s, so after 0.4 s of tone the mean of vout is still rising almost linearly, at about 32 mV/s at tt_1v80_27c. The testbench now reads the last four periods of 3.5 s of tone, five time constants. There the shift is +29.1 mV at tt_1v80_27c, +32.2 mV at ss_1v70_0c and +21.2 mV at ff_1v90_70c (extracted LNA, no mismatch, `signoff sim signoff/kelsense.toml fullscale --corner CORNER`; at tt_1v80_27c the mean at 3.0 s is within 0.2 mV of that at 3.5 s). The row is therefore missed at every corner and stays listed. The schematic itself, without well or wiring capacitance, settles at +18.6 mV at tt_1v80_27c and +12.3 mV at ff_1v90_70c (make bipolar, doc/records/bipolar.txt), so even the network as drawn in the schematic has little margin once settled. The numerical noise of the figure is about 2 mV: at tt_1v80_27c after 0.42 s it reads 9.1, 11.9 and 10.1 mV with 40, 200 and 400 time steps a period (the testbench uses 200).
 
 The attempts on record are the four network variants of the first section, the odd low-pass pair (met on the schematic, +7 to +13 mV), the drawn network with its deep n-well at vdd (+93 to +147 mV after 0.4 s) and the deep n-well follower (+21 to +32 mV settled). The next steps are the remaining 20 fF of the gate bias chain to fixed nodes and a larger, better matched pair.
+
+## Follower taken back
+
+With the follower drawn, the bias block's start-up failed at the high end of the supply: after the 1 us supply ramp the LNA's bias current reached half its value and then fell back to about a third of it for tens of microseconds (startup_supply, 42.6 us at tt_1v80_27c and 1.9 V in the CI run of commit 59fc7ca; 74.4 us at ff devices with high passives, doc/failures/startup-crossing-deep-nwell.md), while the LNA's schematic with the follower started in 0.86 us. The same run gave vcm_settling 0.53 at ss_1v70_0c against 0.5. The follower was therefore taken out of the schematic and the layout, which are back at the second layout pass with the deep n-well at vdd, keeping only the equal reset switches. With that layout the start-up at tt_1v80_27c and 1.9 V is 1.2 us and vcm_settling 0.14 at ss_1v70_0c (`signoff sim signoff/kelsense.toml startup` and `vcm_settling`). fullscale_shift stays listed. The records made with the follower drawn are marked as such where the datasheet quotes them.

@@ -4,4 +4,4 @@ With the deep n-well follower in the drawn LNA, the start-up testbench at the cr
 
 With the 1 us ramp the LNA's bias current reaches 0.535 uA at 2 us, falls back to 0.30 uA by 5 us and then creeps up, to 0.345 uA at 150 us, against 0.935 uA when the 100 us ramp has settled. The same testbench with the LNA's schematic (`signoff sim benches/records.toml startup --corner ff_1v90_70c_rhigh --schematic`) starts in 0.86 us, so the cause lies in the drawn cell's parasitics. The bias block turns its start-up switch off once its diode branch carries current (FC1), so a state in which the reference sinks less than its designed current from the LNA and recovers only slowly is not kicked again.
 
-The path was not found in the time available. The slow recovery points to a node of the drawn cell charged by a current of picoamperes, and the deep n-well follower's chain (middle_dnw, lp_feed and the follower pair's n-well, which the follower moved to middle_dnw) is the first candidate, because the crossing passed before it was drawn. The case stays listed.
+The path was not found in the time available. The slow recovery points to a node of the drawn cell charged by a current of picoamperes, and the deep n-well follower's chain (middle_dnw, lp_feed and the follower pair's n-well, which the follower moved to middle_dnw) is the first candidate, because the crossing passed before it was drawn. The follower was then taken out of the design (see the failure note on the LNA output level under a full-scale tone), which removes this case: on the final layout the same crossing starts in 4.0 us (`signoff sim benches/records.toml startup --corner ff_1v90_70c_rhigh`).
