@@ -63,3 +63,5 @@ The model's mean before trim was 2.3 to 2.5 mV more negative than the testbench 
 - The supply disturbance at the comparator's decisions. In the testbench the settled offset moves by about 2 mV with the timer's polarity.
 - The release at other codes than 16, and the drift of vcm during the search.
 - Timer edges outside the span and a timer without an edge near the opening.
+
+The tables above were taken with the deep n-well follower drawn in the LNA and, where noted, before the reset switches were made equal. On the final layout (follower taken out, equal switches, `make yield`, doc/records/yield.txt) the quiet release step is -4.0, +0.9 and -2.6 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, the disturbed steps reach -14.2, +13.5 and -10.0 mV, cal_yield is 100 % at every corner and cal_yield_frozen 98.1, 98.4 and 98.7 %.
