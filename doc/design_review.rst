@@ -150,12 +150,12 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC4
      - A 4 mV tone at 200 Hz moves the mean of vout by -236 mV at ff_1v90_70c, +147 mV at tt_1v80_27c and +243 mV at ss_1v70_0c. The diffusions on the inverting input are forward-biased by the output swing inside the output's well, and the pseudo-resistors conduct unequally on the two half-cycles.
      - breaks the output level after calibration
-     - Met on the schematic without mismatch, +18.6 and +12.3 mV at tt_1v80_27c and ff_1v90_70c after 3.5 s of tone (make bipolar). The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. With the LNA drawn, the pair's well had 126 fF to its deep n-well at vdd; that deep n-well is now driven by a follower of the pair's middle node (middle_dnw). The shift, read after 3.5 s of tone where it has settled, is +29.1, +32.2 and +21.2 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, from the gate bias chain of the pair and its matching. After 0.42 s at tt_1v80_27c it is 11.9 mV at 200 Hz and 32.3 mV at 1 kHz (make fullscale_band), so the bias chain's slewing at higher tone frequencies adds to it. Listed (see the failure note on the LNA output level under a full-scale tone).
+     - Met on the schematic without mismatch, +18.6 and +12.3 mV at tt_1v80_27c and ff_1v90_70c after 3.5 s of tone (make bipolar). The feedback pseudo-resistors return to a copy of out low-passed by an odd, bootstrapped nfet pair into 2.5 pF, and the feedback reset runs through that copy. With the LNA drawn, the pair's well has 126 fF to its deep n-well at vdd, which unbalances the pair. A follower of the pair's middle node driving that deep n-well brought the settled shift to +29.1, +32.2 and +21.2 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, but broke the bias start-up at 1.9 V and was taken out again. With the follower, after 0.42 s at tt_1v80_27c the shift was 11.9 mV at 200 Hz and 32.3 mV at 1 kHz (make fullscale_band), so the bias chain's slewing at higher tone frequencies adds to it. Listed (see the failure note on the LNA output level under a full-scale tone).
      - fullscale (fullscale_shift_mv after 3.5 s, own row fullscale_shift, listed); make mismatch; make fullscale_band (1 kHz and 5 kHz)
    * - FC5
      - Drawn, the output's isolated p-well is the base of a vertical NPN with the n+ diffusions on the inverting input as emitters and the deep n-well at vdd as collector. Capacitance-only extraction leaves it out.
      - adds to FC4 in silicon
-     - Simulated. benches/bipolar.py writes a copy of the network with the kit's npn_05v5 (1 um by 1 um emitter, larger than any of the diffusions) on each of the 34 n+ diffusions in an isolated p-well, with the collector on the deep n-well as drawn (middle_dnw under the low-pass pair, vdd under the settled and vcm wells). On the schematic after 3.5 s of tone the shift is +18.9 mV with the npn devices against +18.6 mV without at tt_1v80_27c, and +10.9 against +12.3 mV at ff_1v90_70c. Before the follower, with every deep n-well at vdd, a scratch copy of the same kind gave +118 and +148 mV, and with each deep n-well held ideally 1 V above its well +7.2 and +11.5 mV, so the npn's collector capacitance and not its bipolar action made the difference.
+     - Simulated. benches/bipolar.py writes a copy of the network with the kit's npn_05v5 (1 um by 1 um emitter, larger than any of the diffusions) on each of the 34 n+ diffusions in an isolated p-well, with the collector on the deep n-well (then driven by the follower, middle_dnw, under the low-pass pair, and vdd under the settled and vcm wells). On the schematic after 3.5 s of tone the shift is +18.9 mV with the npn devices against +18.6 mV without at tt_1v80_27c, and +10.9 against +12.3 mV at ff_1v90_70c. Before the follower, with every deep n-well at vdd, a scratch copy of the same kind gave +118 and +148 mV, and with each deep n-well held ideally 1 V above its well +7.2 and +11.5 mV, so the npn's collector capacitance and not its bipolar action made the difference.
      - make bipolar (doc/records/bipolar.txt)
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.
@@ -209,7 +209,7 @@ The remedy by sizing is a cascoded tail for the LNA amplifier, which raises its 
 Model, logic and the deep n-well follower
 -----------------------------------------
 
-The model, the calibration logic's testbenches, the OpenROAD flow, the deep n-well follower and the vcm settling testbench were given to a reviewer who had no part in them, to break by reading and hand calculation. The five findings below were fixed or listed. The follower's headroom (0.34 V for its current source at ss_1v70_0c), its tracking (1.2 % of middle's swing across the well junction at 5 kHz), its noise and its supply coupling were checked by hand and hold.
+The model, the calibration logic's testbenches, the OpenROAD flow, the deep n-well follower and the vcm settling testbench were given to a reviewer who had no part in them, to break by reading and hand calculation. The five findings below were fixed or listed. The follower's headroom, tracking, noise and supply coupling were checked by hand and held, but its start-up was not reviewed, and the CI run then showed the bias start-up failing at 1.9 V with the follower drawn, so the follower was taken out (see the failure note on the LNA output level under a full-scale tone).
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ The model, the calibration logic's testbenches, the OpenROAD flow, the deep n-we
    * - RV1
      - fullscale read the mean of vout after 0.4 s of tone, while at tt_1v80_27c and ss_1v70_0c it still rose by about 32 mV/s, because the feedback network's slow pole is about 0.7 s there.
      - the row fullscale_shift read as met when it was not
-     - The testbench reads the last four periods of 3.5 s of tone. The row is missed and listed (+29.1, +32.2 and +21.2 mV).
+     - The testbench reads the last four periods of 3.5 s of tone. The row is missed and listed.
      - fullscale (fullscale_shift_mv)
    * - RV2
      - The model's calibration yield left out the noise frozen when cal_reset opens, which it computes itself (about 6 mVrms at vout) and which is whole 20 to 30 us after release.

@@ -2,96 +2,175 @@
 
 kelsense is one surface-EMG channel for a SKY130 microcontroller. The differential electrode signal is amplified by 200 (46 dB) from 20 Hz to 5 kHz and presented to the ADC around its mid-scale. A capacitive-feedback LNA with a gain of 40 is followed by a non-inverting stage of gain 5. The LNA's reference vcm is 5/18 of the supply, filtered below 1 Hz and buffered, and stage 2 restores the output to 1.8 vcm, which is vdd/2. The LNA's feedback pseudo-resistors return to a copy of its output low-passed with about 12 ms, so that they never see the signal swing. At reset release the calibration logic trims the remaining output offset with a bipolar 5-bit current DAC into stage 2's summing node, and the channel then runs with the code held.
 
-The LNA core is drawn and every channel figure below is simulated with its extracted netlist, while the other blocks are schematic netlists with junction areas and estimated wire loads. The stability figures are the exception: their bench splits the LNA amplifier from its network and so uses the LNA's schematic. Each table names the run that made it.
+The LNA core is drawn, and every channel figure below is simulated with its extracted netlist while the other blocks are schematic netlists with junction areas and estimated wire loads. The stability figures are the exception: their testbench splits the LNA amplifier from its network and so uses the LNA's schematic. The calibration logic is judged as RTL and as a routed layout, and the model takes its parameters from block simulations of the same netlists. Each table names the run that made it.
 
-## Ports
+## Pins
 
-| Port | Direction | Level | Function |
+| Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | shared digital supply and ground |
 | inp, inn | input | electrodes of up to 100 kohm each, AC-coupled inside | differential EMG input |
 | vout | output | vdd/2 at rest | to the ADC and the comparator |
 | vmid | input | vdd/2, DC | the ADC's mid-scale reference, read only by the comparator |
-| cal_short, cal_reset | input | logic, active high | input short and feedback-capacitor reset |
-| cal_search | input | logic, active high | half-step cell of the trim DAC, on during the search |
-| vcm_precharge | input | logic, active high | charges the vcm filter while the chip is in reset |
-| trim4 to trim0 | input | logic | DAC code, trim4 is the MSB; a higher code raises vout |
-| cmp_clk | input | logic | comparator clock; the comparator draws no current while it is low |
-| cmp_out | output | logic | high when vout is above vmid |
+| clk | input | logic, 1 MHz | clock of cal_fsm; the comparator fires on its falling edge |
+| rst_n | input | logic, active low | chip reset; calibration starts when it rises |
+| cal_done | output | logic, active high | the trim code is held and the channel runs |
 
-The complete IP adds cal_fsm (rtl/cal_fsm.sv), with clk (1 MHz) and rst_n in and cal_done out. Logic levels reach the analog blocks through sky130_fd_sc_hd buffers and inverters.
+Inside the IP, cal_fsm (rtl/cal_fsm.sv) drives the analog top (ip/kelsense.sp) through sky130_fd_sc_hd buffers and inverters:
+
+| Net | From cal_fsm | Function |
+|---|---|---|
+| cal_short, cal_reset | active high | input short and feedback-capacitor reset |
+| cal_search | active high | half-step cell of the trim DAC, on during the search |
+| vcm_precharge | active high | charges the vcm filter while the chip is in reset |
+| trim4 to trim0 | binary, trim4 is the MSB | DAC code; a higher code raises vout |
+| cmp_clk | | comparator clock; the comparator draws no current while it is low |
+| cmp_out | to cal_fsm | high when vout is above vmid |
 
 ## Operating sequence
 
 | Step | Cycles of the 1 MHz clock | What happens |
 |---|---|---|
-| reset | while rst_n is low | vcm_precharge is high, so the vcm filter follows the divider through 100 kohm; cal_short and cal_reset are high, so the LNA holds vcm |
+| reset | while rst_n is low, at least 30 us after the supply ramp | vcm_precharge is high, so the vcm filter follows the divider through 100 kohm; cal_short and cal_reset are high, so the LNA holds vcm |
 | start | 16 | vcm_precharge opens, the code is 10000 with cal_search high |
 | search | 5 times 16 | the comparator fires on the falling clock edge, and the trial bit is cleared when vout is above vmid; the next bit is set and settles for 14 cycles |
 | release | 20 + 8 | cal_search and cal_short fall; 20 cycles later cal_reset falls on a falling clock edge and the reset switches open over about 4 us; cal_done rises 8 cycles later |
 | run | | code held, cmp_clk low, cal_done high |
 
-The 20 cycles between cal_short and cal_reset let Cin charge to the electrodes' offset through electrodes of up to 100 kohm (9.8 time constants of 100 kohm and 20.5 pF). The calibration ends 109.3 us after reset release.
+The 20 cycles between cal_short and cal_reset let Cin charge to the electrodes' offset through electrodes of up to 100 kohm (9.8 time constants of 100 kohm and 20.5 pF). The calibration ends 109.3 us after reset release (cal_time, every corner and seed).
+
+![calibration](plots/calibration.png)
+
+The bias starts within 2.3 us of the supply reaching 90 % of its value at every corner and at both ends of the supply (startup bench).
 
 ## Characteristics
 
-From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit 6ce0982, with the LNA extracted and the other blocks schematic; the stability rows use the LNA's schematic. A range is the spread over the 8 mismatch seeds (offset, cal_time, cmrr_50) or over the figures that one run prints (gain band, loop margins).
+From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit cba757c. Each cell gives the spread at that corner over the figures that the run prints for the row: the 8 mismatch seeds (offset, cal_time, cmrr_50), the band (gain), the loops (stability), both supply ends (rows at 1.7 and 1.9 V) or the held levels of reset_gate (stability_release). Rows of one corner are stated at tt_1v80_27c only. The Netlist column gives the source: LNA extracted with the other blocks schematic, the schematic (the stability testbench splits the LNA amplifier from its network), the model, the RTL or the routed layout, and for the last row the extracted LNA alone.
 
-| Parameter | Bench | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c | Limit |
+| Row | Limit | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c | Netlist |
 |---|---|---|---|---|---|
-| gain, 20 Hz to 5 kHz (dB) | ac | 45.88 to 45.98 | 45.84 to 45.98 | 45.90 to 46.26 | 45 to 47 |
-| high-pass corner (Hz) | ac | 0.22 | 0.21 | 1.50 | at least 0.08 (own row) |
-| input noise, 10 Hz to 5 kHz (uVrms) | noise | 3.78 | 3.90 | 3.63 | at most 6 |
-| supply rejection at 1 kHz (dB) | psrr | 81.5 | 81.5 | 78.8 | at least 66 |
-| the same at 1.7 and 1.9 V (dB) | psrr | 78.1, 81.9 | 81.5, 83.7 | 76.9, 78.8 | at least 66 (own row) |
-| supply rejection at 100 kHz (dB) | psrr | 62.3 | 59.4 | 63.1 | at least 40 (stretch) |
-| CMRR at 50 Hz (dB) | cmrr | 61.5 to 88.7 | 70.1 to 82.4 | 59.0 to 60.1 | at least 70 (stretch) |
-| offset after calibration (mV) | calibration | 2.1 to 13.0 | 2.5 to 12.9 | 1.9 to 13.2 | at most 20 |
-| offset with 100 kohm electrodes (mV) | calibration | 2.8 | 3.0 | 4.7 | at most 20 (own row) |
-| calibration time (us) | calibration | 109.3 | 109.3 | 109.3 | at most 150 |
-| supply current after calibration (uA) | calibration | 23.8 | | | at most 40 |
-| tone gain after calibration (dB) | channel | 45.94 | 45.95 | 45.94 | 45 to 47 |
-| phase margin in run (deg) | stability | 88.3 to 92.8 | 88.6 to 93.2 | 87.9 to 92.1 | at least 45 |
-| phase margin in calibration (deg) | stability | 58.9 to 66.1 | 66.7 to 67.1 | 51.9 to 64.8 | at least 45 |
-| the same with 100 kohm electrodes (deg) | stability | 53.9 to 79.2 | 64.4 to 78.9 | 46.4 to 79.4 | at least 45 (own row) |
-| bias start-up after 90 % of the supply, 1.7 and 1.9 V (us) | startup | 0 to 1.23 | 0 to 2.28 | 0 to 0.68 | at most 20 |
-| start-up switch current against the diode branch | startup | about 1e-17 | below 1e-19 | 1.2e-14 | at most 0.01 (own row) |
-| LNA alone, closed-loop gain at 1 kHz (dB) | lna_gain | 31.97 | 31.97 | 31.96 | 31.5 to 32.5 (own row, lna.toml) |
+| Gain from 20 Hz to 5 kHz (dB) | 45 to 47 | 45.88 to 45.96 | 45.84 to 45.98 | 45.9 to 46.26 | LNA extracted, other blocks schematic |
+| Input-referred noise from 10 Hz to 5 kHz, electrode noise excluded (uVrms) | at most 6 | 3.78 | 3.903 | 3.627 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 1 kHz (dB) | at least 66 | 80.04 | 81.55 | 78.71 | LNA extracted, other blocks schematic |
+| Output offset from mid-scale after calibration, worst mismatch sample (mV) | at most 20 | 1.381 to 13.06 | 2.753 to 16.84 | 1.319 to 18.19 | LNA extracted, other blocks schematic |
+| Calibration done after reset release, 1 MHz clock (us) | at most 150 | 109.3 | 109.3 | 109.3 | LNA extracted, other blocks schematic |
+| Supply current after calibration (uA) | at most 40 | 23.84 |  |  | LNA extracted, other blocks schematic |
+| Tone gain after self-calibration, whole channel with its logic, typical corner (dB) | 45 to 47 | 45.94 |  |  | LNA extracted, other blocks schematic |
+| Tone gain after self-calibration, whole channel with its logic (dB) | 45 to 47 | 45.94 | 45.95 | 45.94 | LNA extracted, other blocks schematic |
+| Phase margin in calibration: the LNA amplifier at unity feedback in reset, and the vcm buffer at its calibration load (deg) | at least 45 | 58.8 to 66.42 | 66.96 to 67.26 | 51.77 to 65.17 | schematic |
+| Phase margin of every feedback amplifier in normal operation (deg) | at least 45 | 88.26 to 92.81 | 88.49 to 93.2 | 87.92 to 92.13 | schematic |
+| Bias start-up after the supply reaches 90 % of its value (us) | at most 20 | 0 to 0.8256 | 1.6 to 2.277 | 0 to 0.4625 | LNA extracted, other blocks schematic |
+| Model integrated noise against the transistors (%) | at most 15 | 3.398 | 3.565 | 3.053 | model, from block runs with the LNA extracted |
+| Calibration logic, self-checking bench failures | at most 0 | 0 |  |  | RTL (Verilator and Icarus) |
+| Calibration logic, unknown outputs after reset in Icarus | at most 0 | 0 |  |  | RTL (Verilator and Icarus) |
+| Calibration logic, routing violations after the stock flow | at most 0 | 0 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
+| Calibration logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 297.4 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
+| Calibration logic, worst hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 0.1803 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
+| CMRR at 50 Hz under mismatch (dB) | at least 70 (stretch) | 66.55 to 67.58 | 69.83 to 83.23 | 59.04 to 59.9 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 100 kHz (dB) | at least 40 (stretch) | 62.21 | 59.37 | 63.2 | LNA extracted, other blocks schematic |
+| Bias start-up after the supply reaches 90 % of its value, at both ends of the supply (us) | at most 20 | 0 to 1.227 | 0 to 2.277 | 0 to 0.6834 | LNA extracted, other blocks schematic |
+| Start-up switch current once the reference runs, as a share of the beta multiplier's diode branch | at most 0.01 | 8.51e-18 to 1.04e-17 | 1.106e-20 to 2.15e-20 | 1.012e-14 to 1.167e-14 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 1 kHz, at both ends of the supply (dB) | at least 66 | 80.29 to 80.65 | 81.55 to 83.68 | 76.92 to 78.71 | LNA extracted, other blocks schematic |
+| Difference between the comparator's latch outputs in the operating point of the ac bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
+| Difference between the comparator's latch outputs in the operating points of the noise bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
+| Difference between the comparator's latch outputs in the operating points of the psrr bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
+| Difference between the comparator's latch outputs in the operating points of the cmrr bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
+| High-pass corner of the LNA, no lower than 1/(2 pi 2 s), so that Rps Cf stays under 2 s (Hz) | at least 0.08 | 0.2199 | 0.2096 | 1.496 | LNA extracted, other blocks schematic |
+| Output offset from mid-scale after calibration, electrodes of 100 kohm each (mV) | at most 20 | 2.838 | 2.906 | 3.401 | LNA extracted, other blocks schematic |
+| Shift of the output's mean under a full-scale 200 Hz tone, the last four periods of 3.5 s against four before the tone (mV) | -20 to 20 | 180.2 | 186.2 | 148.6 | LNA extracted, other blocks schematic |
+| Phase margin of the LNA amplifier in reset with reset_gate held at each level of its fall (deg) | at least 45 | 9.163 to 86.26 | 14.64 to 87.26 | 4.123 to 85.44 | schematic |
+| Phase margin in calibration with electrodes of 100 kohm each (deg) | at least 45 | 53.69 to 79.36 | 64.01 to 79.16 | 46.31 to 79.47 | schematic |
+| What is left of a charge kick on vcm from 9 to 11 s after it, against 1.5 to 3.5 s after it, RMS, whole channel in run | at most 0.5 | 0.1927 | 0.1362 | 0.2916 | LNA extracted, other blocks schematic |
+| Model: share of 20,000 seeded mismatch draws whose offset after the trim is within 20 mV, with the comparator's offset, the DAC's step errors and the release step of a timer edge anywhere in its span; as a transient simulation shows it, the devices without noise (%) | at least 99 | 100 | 100 | 100 | model, from block runs with the LNA extracted |
+| Model: cal_yield with the frozen reset noise added to each draw's released offset; the noise is an upper estimate from the reset loop and decays with the feedback time constant (%) | at least 99 (stretch) | 98.06 | 98.38 | 98.75 | model, from block runs with the LNA extracted |
+| Model: largest step of the trim DAC between adjacent codes at vout, from the block simulation (mV) | at most 6 | 4.57 | 4.185 | 5.185 | model, from block runs with the LNA extracted |
+| Model: smallest step of the trim DAC between adjacent codes at vout, negative where it is not monotonic (mV) | at least 0 | 4.496 | 4.12 | 5.108 | model, from block runs with the LNA extracted |
+| LNA closed-loop gain at 1 kHz, electrode resistors, bias block and stage 2 with the ADC load (dB) | 31.5 to 32.5 | 31.97 | 31.97 | 31.96 | extracted |
 
-The trim DAC's step at vout is 4.56, 4.18 and 5.18 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, its reach from mid-code -73/+68, -67/+63 and -83/+78 mV, and its half step 2.42, 2.22 and 2.74 mV (make blocks, trim_reach, schematic block benches, doc/records/blocks.txt, recorded on the first cut; those blocks are unchanged since, apart from the bias start-up). Stage 2 settles an 8-step change of the trim code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (stage2_step, same record), against the 14 cycles that the search allows. The comparator decides 1 mV of alternating sign correctly within 16 ns (comparator_decision, same record).
+The trim DAC's step at vout is 4.50 to 4.57, 4.12 to 4.19 and 5.11 to 5.19 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c between any two adjacent codes (model bench, the DAC simulated at all 32 codes), and its half step 2.42, 2.22 and 2.74 mV. Its reach from mid-code is -73/+68, -67/+63 and -83/+78 mV, and stage 2 settles an 8-step change of the code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (make blocks, doc/records/blocks.txt, schematic block testbenches recorded on the first cut; those blocks are unchanged since, apart from the bias start-up).
+
+## Offset before and after trim
+
+The calibration testbench (benches/calibration.sp) powers the channel up with the supply disturbed by spikes on both clock edges and a 10 mV timer square wave, applies a 50 mV electrode offset through 10 kohm electrodes, and runs cal_fsm in d_cosim. The error before trim (untrimmed_mv) is read at the end of the first 16 cycles, where mid-code with the half-step cell gives no DAC current. offset_mv is the worse of the error 20 to 30 us after calibration and the error in the settled operating point with the final code. Each seed also places a timer edge of one polarity at one of four points (0.15 to 0.9 us) inside the opening of cal_reset.
+
+The model (model/, `make yield`) repeats the search over 20,000 seeded mismatch draws with the offsets, the comparator offset and the DAC steps of its block simulations, and adds the step that the release leaves at vout, from release transients of the channel with a timer edge anywhere in the opening.
+
+![offset before and after trim](plots/offset_histograms.png)
+
+| Corner | Before trim, mean and sigma (mV) | Before trim, worst (mV) | After trim, mean and sigma (mV) | After trim, worst (mV) | Final code, mean and sigma |
+|---|---|---|---|---|---|
+| tt_1v80_27c, 30 seeds | -5.0, 6.6 | -18.3 | 6.4, 4.4 | 20.4 (seed 17) | 16.7, 1.5 |
+| tt_1v80_27c, model | -4.2, 5.2 | -26.4 | 5.1, 3.1 | 19.0 | 16.4, 1.2 |
+| ss_1v70_0c, 30 seeds | -4.3, 6.5 | -17.0 | 4.4, 2.7 | 13.1 | 16.6, 1.7 |
+| ss_1v70_0c, model | -3.5, 5.2 | -25.4 | 4.2, 3.8 | 17.1 | 16.3, 1.3 |
+| ff_1v90_70c, 30 seeds | -6.8, 6.7 | -20.4 | 7.8, 4.6 | 17.8 | 16.7, 1.4 |
+| ff_1v90_70c, model | -5.9, 5.3 | -28.3 | 3.7, 2.4 | 16.1 | 16.6, 1.1 |
+
+The 30-seed rows are `make mismatch` (doc/records/mismatch.txt), recorded with the deep n-well follower of the low-pass pair drawn, which was then taken out of the design because it broke the bias start-up at 1.9 V (the final layout differs from it only there). The model rows are `make yield` (doc/records/yield.txt, 20,000 draws) on the final layout. The offset row of the characteristics table is the final layout's, over 8 seeds. After trim the testbench gives a magnitude, and so does the model row. One seed of the 30 at tt_1v80_27c ends 0.4 mV beyond the 20 mV limit (seed 17, a timer edge early in the opening of cal_reset), while the 8 seeds of the offset row end at 16.1 mV at worst; the case is listed. In the model the step that the release leaves at vout ranges from -14.2 to +6.0 mV at tt_1v80_27c, -11.3 to +13.5 mV at ss_1v70_0c and -10.0 to +5.0 mV at ff_1v90_70c with the timer edge's time and polarity, and the model's calibration yield against 20 mV (row cal_yield) is 100 % at every corner. With the frozen reset noise added it is 98.1, 98.4 and 98.7 % (stretch row cal_yield_frozen). The model's release step is simulated without mismatch, so its spread after trim is smaller than the testbench's at ff_1v90_70c.
+
+The comparator's own input offset over 30 seeds (comparator_offset, a bisection on single decisions from rest, schematic) has a sigma of 0.91, 0.80 and 0.89 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, against half trim steps of 2.42, 2.22 and 2.74 mV at vout.
+
+## Model
+
+The model (model/) computes the channel from equations whose parameters come from block simulations at the same corner (the model bench, through the same netlists as the other benches): the LNA's gain Cin/Cf with its loop gain and its second-order high-pass through the low-passed return, stage 2's gain, the input-referred noise spectrum of the LNA amplifier, the pseudo-resistors, stage 2 and vcm, supply rejection from each block's supply gain, the trim DAC's 32 codes, the untrimmed offset from the offsets of the amplifiers, the buffer and the resistors over 40 mismatch copies of each block, and the release step. Its integrated noise is compared with the channel's .noise at every corner (row model_noise).
+
+| Figure | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
+|---|---|---|---|
+| integrated input noise, model and transistors (uVrms) | 3.91, 3.78 | 4.04, 3.90 | 3.74, 3.63 |
+| trim step at vout, smallest and largest (mV) | 4.50, 4.57 | 4.12, 4.19 | 5.11, 5.19 |
+| half step of the search (mV) | 2.42 | 2.22 | 2.74 |
+| high-pass corner (Hz) | 0.216 | 0.209 | 1.49 |
+| decay of a charge held at release (s) | 0.71 | 0.73 | 0.087 |
+| release step, without disturbance (mV) | -4.0 | +0.9 | -2.6 |
+| frozen reset noise at vout, estimate (mVrms) | 6.2 | 5.8 | 6.7 |
+| calibration yield, without and with frozen noise (%) | 100, 98.1 | 100, 98.4 | 100, 98.7 |
+
+The noise figures are from the model rows of the CI run and the others from `make yield` (doc/records/yield.txt), both on the final layout. The model's noise is within 3.1 to 3.6 % of the transistors' .noise. Its trim steps come from the trim DAC simulated at all 32 codes at vout, and the planted fault that draws the DAC's MSB with the weight of bit 3 makes its smallest step negative (-32 mV), which the row trim_monotonic catches.
+
+## Noise and supply rejection
+
+![gain](plots/gain.png) ![supply rejection](plots/psrr.png) ![noise](plots/noise.png)
+
+The curves are from `make plots` at tt_1v80_27c with the LNA extracted (ac, psrr, noise and calibration testbenches).
+
+The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with the feedback network's slow pole (about 0.7 s at tt_1v80_27c and ss_1v70_0c, 0.09 s at ff_1v90_70c). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration. The noise testbench integrates the whole reset configuration from 1 Hz to 100 MHz and gives 14.3, 14.2 and 15.5 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c (CI run); it counts the whole bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. The model takes kT/C of both input nodes and the amplifier's noise over the reset loop's noise bandwidth (pi/2 times its crossover) and gives 6.2, 5.8 and 6.7 mVrms. The offset row does not contain this term, because no transient can show it, and the stretch row cal_yield_frozen adds the model's figure to its draws.
+
+## Calibration logic
+
+cal_fsm counts cycles of clk and never delays. Its self-checking testbench (rtl/tb/cal_fsm_tb.sv in Verilator, `make logic`) puts it in a loop with a behavioural channel and comparator and checks 15,816 calibrations: untrimmed offsets from -110 to +110 mV, beyond the trim range at both ends, and around every code boundary in steps of a tenth of a step in both directions, at the trim steps of the three corners and with comparator offsets of 0, +1.7 and -2.3 mV. For each it checks the final code against one computed from the DAC and comparator directly, the rounding by the half-step cell, every trial code and its 14 cycles of settling, the schedule of every control edge, cal_done within 150 us, cal_short falling before cal_reset on a falling clock edge, and that nothing moves after cal_done. Reset pulses at twelve points during the search, the release and after cal_done restart the search, which then ends on the code of a new offset. The bench reports no failure (logic.failures = 0), and the planted fault with the settling wait one count short is caught. The reset test (rtl/tb/cal_fsm_reset_tb.sv in Icarus) holds rst_n low with every other input unknown and finds no output unknown after reset.
+
+The stock OpenROAD flow on sky130_fd_sc_hd (flow/run.py, flow/cal_fsm/config.mk, `make flow`) synthesises cal_fsm with the slang front end, clocks it at 1 MHz and repairs it at the kit's slowest and fastest Liberty (ss_100C_1v60 and ff_n40C_1v95, beyond the channel's 1.7 to 1.9 V and 0 to 70 C) with a 5 % derate. Each corner is then timed on its own from the routed database and its parasitics.
+
+| Figure | Value |
+|---|---|
+| die | 56.5 by 56.5 um (3,193 um2) |
+| core | 53.8 by 51.7 um (2,781 um2) |
+| cells | 393, of which 125 logic, 237 fill and 31 tap |
+| worst setup slack, ss_100C_1v60 and ff_n40C_1v95 | 297.4 and 299.0 ns |
+| worst hold slack, ss_100C_1v60 and ff_n40C_1v95 | 0.52 and 0.18 ns |
+| routing and antenna violations | 0 and 0 |
+
+From the flow row of the CI run (flow/run.py, 127 s of flow).
 
 ## Crossings of the ranges
 
-`make crossings` runs every channel bench once at the crossings that the ranges allow (benches/records.toml), with the LNA extracted and no mismatch, and records each figure with its command in doc/records/crossings.txt. Every row is met there except those listed as missed at the corners too.
+`make crossings` runs every channel testbench once at the crossings that the ranges allow (benches/records.toml), with the LNA extracted and no mismatch, and records each figure with its command in doc/records/crossings.txt. The record was made with the deep n-well follower drawn, which has since been taken out.
 
 | Figure | ss devices, 1.9 V, 0 C | ff devices, 1.7 V, 70 C | ss devices, low R and C | ff devices, high R and C |
 |---|---|---|---|---|
 | gain, 20 Hz to 5 kHz (dB) | 45.85 to 45.99 | 45.91 to 46.26 | 45.89 to 45.99 | 45.87 to 46.17 |
 | input noise (uVrms) | 3.88 | 3.64 | 3.78 | 3.72 |
-| supply rejection at 1 kHz (dB) | 83.7 | 76.9 | 78.8 | 81.9 |
-| offset after calibration, 10 kohm electrodes (mV) | 15.9 | 17.2 | 9.5 | 10.6 |
-| offset after calibration, 100 kohm electrodes (mV) | 3.5 | 3.0 | 7.3 | 3.0 |
-| tone gain after calibration (dB) | 45.95 | 45.96 | 45.93 | 45.97 |
-| phase margin in run, in calibration (deg) | 88.5, 63.4 | 87.9, 52.5 | 88.2, 59.4 | 88.4, 59.4 |
-| bias start-up (us) | 2.28 | 0.68 | 1.65 | 3.76 |
-| CMRR at 50 Hz, 8 seeds (dB, stretch) | 72.6 | 55.7 | 67.1 | 63.0 |
-| supply current after calibration (uA) | 20.4 | 29.8 | 26.9 | 22.6 |
+| supply rejection at 1 kHz (dB) | 83.9 | 77.0 | 78.6 | 82.0 |
+| offset after calibration, 10 kohm electrodes (mV) | 10.3 | 15.3 | 3.6 | 8.4 |
+| offset after calibration, 100 kohm electrodes (mV) | 3.5 | 1.3 | 7.7 | 3.0 |
+| tone gain after calibration (dB) | 45.95 | 45.94 | 45.93 | 45.96 |
+| phase margin in run, in calibration (deg) | 88.6, 63.3 | 87.9, 52.5 | 88.2, 59.4 | 88.4, 59.4 |
+| phase margin with reset_gate held partly on (deg) | 11.9 | 5.1 | 11.7 | 7.9 |
+| bias start-up (us) | 1.0 | 0.60 | 1.6 | 74.4 |
+| CMRR at 50 Hz, 8 seeds (dB, stretch) | 71.5 | 55.4 | 66.5 | 59.8 |
+| supply current after calibration (uA) | 20.4 | 29.8 | 27.0 | 22.6 |
 
-The margin while reset_gate is held partly on falls below zero at ss_1v90_0c and at ss devices with low passives (-1.1 degrees), which is part of the listed row stability_release. The block benches at the same crossings are in the same record.
-
-## Offset before and after trim
-
-`make mismatch` runs the calibration bench over 30 fixed seeds at each corner with the LNA extracted (doc/records/mismatch.txt). The error before trim (untrimmed_mv) is read at the end of the first 16 cycles, where mid-code with the half-step cell gives no DAC current. offset_mv is the worse of the error 20 to 30 us after calibration and the error in the settled operating point (final code held, supply at its disturbed mean, gmin 1e-15), and each seed also places a timer edge of one polarity inside the opening of cal_reset.
-
-| Corner, 30 seeds | Before trim, mean and sigma (mV) | Before trim, worst (mV) | Final code, mean and sigma | After trim, mean and sigma (mV) | After trim, worst (mV) |
-|---|---|---|---|---|---|
-| tt_1v80_27c | -4.0, 5.8 | -14.7 (seed 2) | 16.4, 1.2 | 7.1, 5.2 | 19.7 (seed 17) |
-| ss_1v70_0c | -3.3, 5.7 | -13.8 (seed 2) | 16.3, 1.4 | 5.9, 3.3 | 15.0 (seed 19) |
-| ff_1v90_70c | -5.9, 5.8 | -16.4 (seed 2) | 16.6, 1.2 | 7.3, 5.1 | 19.0 (seed 17) |
-
-Every seed meets the 20 mV row, but the margin is small. The largest errors are read 20 us after release and are not in the settled operating point, which stays within 5 mV: with the extracted LNA the release leaves 10 to 20 mV more on Cf than the schematic does, and that charge decays with Rps Cf (about 0.7 s at tt_1v80_27c). About half of it comes from supply disturbance reaching the LNA while the reset opens. Its path has not been found (see the failure note on the reset line's coupling).
-
-The comparator's own input offset over the same seeds (comparator_offset bench, a bisection on single decisions from rest, schematic) has a sigma of 0.91, 0.80 and 0.89 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, with a worst of 2.5, 2.4 and 3.0 mV. Half a trim step at vout, which is also the comparator's input, is 2.42, 2.22 and 2.74 mV there (make blocks, trim_reach), so the comparator's sigma is about a third of half a step.
+Every row is met at the crossings except the listed stability_release and the stretch row cmrr_50, and except the start-up at ff devices with high passives and 1.9 V, where with the follower drawn the 1 us supply ramp left the LNA's bias current at about a third of its value for longer than 70 us. That case led to taking the follower out: on the final layout the same crossing starts in 4.0 us (see the failure note on start-up at that crossing). The block testbenches at the same crossings are in the same record.
 
 ## Limits of the present design
 
@@ -99,24 +178,16 @@ These are listed in signoff/pending and are not met:
 
 | Case | Figure | Run |
 |---|---|---|
-| shift of vout's mean under a full-scale 200 Hz tone (own row, at most 20 mV) | +93, +100 and +147 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, and up to 186 mV over 30 seeds at ff_1v90_70c | fullscale, extracted LNA; make mismatch |
+| shift of vout's mean under a full-scale 200 Hz tone (own row, at most 20 mV) | +180, +186 and +149 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c after 3.5 s; larger at 1 kHz and 5 kHz | fullscale (CI run), make fullscale_band (with the follower), extracted LNA |
 | phase margin with reset_gate held at levels of its fall (own row, at least 45 degrees) | 8, 0.7 and 4 degrees | stability, LNA schematic |
-| CMRR at 50 Hz under mismatch (stretch, at least 70 dB) | worst 61.1, 69.5 and 58.7 dB over 30 seeds | make mismatch, extracted LNA |
+| offset after calibration over 30 seeds | 20.4 mV at tt_1v80_27c, seed 17 | make mismatch, extracted LNA with the follower drawn |
+| CMRR at 50 Hz under mismatch (stretch, at least 70 dB) | 58.8 dB worst over 8 seeds at ff_1v90_70c (CI run); 61.3, 69.3 and 58.3 dB over 30 seeds | cmrr, make mismatch, extracted LNA |
+| model yield with the frozen reset noise (stretch, at least 99 %) | 98.1, 98.4 and 98.7 % | make yield, model |
 
-The full-scale shift comes from the 126 fF of the low-pass pair's well to its deep n-well, which unbalances the pair in layout (it is +7 to +12 mV on the schematic). Large EMG bursts therefore move the output's DC level by up to about 150 mV until they stop, after which it returns with the feedback time constant. The release margin is a snapshot with the switches held partly on: the release transient, which every calibration run simulates, shows no ringing. CMRR at 50 Hz is limited at ff_1v90_70c by the LNA amplifier's own common-mode rejection through its tail (doc/design_review.rst, common-mode rejection).
-
-## Frozen reset noise
-
-The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with Rps Cf (about 0.7 s at tt). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration (noise bench, frozen_noise_mv, in the CI run above with the LNA extracted): about 65 uVrms between the LNA inputs over 1 Hz to 100 MHz at tt_1v80_27c, which is 14.5, 14.0 and 15.7 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c. It counts the reset loop's whole noise bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. It is not part of the offset row, because no transient can show it.
+Large EMG bursts therefore move the output's DC level by up to about 190 mV, more at the top of the band, until they stop, after which it returns with the feedback time constant (0.7 s at tt_1v80_27c). The release margin is a snapshot with the switches held partly on: the release transient, which every calibration run simulates, shows no ringing. The offset after calibration is dominated by the step that the release of cal_reset leaves when a supply edge falls inside the opening, which reaches the LNA mostly through its bias current (see the failure note on the release offset). CMRR at 50 Hz is limited at ff_1v90_70c by the LNA amplifier's own common-mode rejection through its tail (doc/design_review.rst, common-mode rejection).
 
 ## Layout
 
 ![LNA layout](plots/lna_layout.png)
 
-The LNA core (layout/lna.tcl, `make layout`) is 140,986 um2 with 6,964 fF of extracted wiring capacitance (signoff run signoff/lna.toml). It passes DRC and LVS, and its closed-loop gain at 1 kHz with the real bias block and stage 2 is 31.96 to 31.97 dB at the three corners.
-
-## Curves
-
-From `make plots` at tt_1v80_27c with the LNA extracted.
-
-![gain](plots/gain.png) ![noise](plots/noise.png) ![calibration](plots/calibration.png)
+The LNA core (layout/lna.tcl, `make layout`) is 140,986 um2 with 6,964 fF of extracted wiring capacitance (`signoff run signoff/lna.toml` in the CI run). It passes DRC and LVS, and its closed-loop gain at 1 kHz with the real bias block and stage 2 is 31.96 to 31.97 dB at the three corners. The two reset switches on the amplifier's inputs are the same cell at mirrored positions.
