@@ -68,25 +68,32 @@ def table(figures, name, count, where="ngspice output"):
     return np.array(values)
 
 
-def read_spectrum(path):
-    """A two-column wrdata file (frequency and density) with its header line."""
+def read_columns(path, kind, columns, least_rows, header, header_text):
+    """The rows of a wrdata file whose header line passes header(names), frequency first and rising."""
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"no spectrum file {path}")
+        raise ModelError(f"no {kind} file {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    if len(lines) < least_rows:
         raise ModelError(f"{path}: too few rows")
-    if len(lines[0].split()) != 2 or lines[0].split()[0] != "frequency":
-        raise ModelError(f"{path}: header is not 'frequency NAME'")
+    if not header(lines[0].split()):
+        raise ModelError(f"{path}: header is not '{header_text}'")
     rows = []
     for number_line, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != 2:
-            raise ModelError(f"{path}:{number_line}: expected two columns")
+        if len(fields) != columns:
+            raise ModelError(f"{path}:{number_line}: expected {'two' if columns == 2 else 'three'} columns")
         rows.append([number(field, f"{path}:{number_line}") for field in fields])
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ModelError(f"{path}: frequencies do not rise")
+    return data
+
+
+def read_spectrum(path):
+    """A two-column wrdata file (frequency and density) with its header line."""
+    data = read_columns(path, "spectrum", 2, 3, lambda names: len(names) == 2 and names[0] == "frequency",
+                        "frequency NAME")
     if np.any(data[:, 1] < 0):
         raise ModelError(f"{path}: negative density")
     return data[:, 0], data[:, 1]
@@ -94,24 +101,9 @@ def read_spectrum(path):
 
 def read_response(path):
     """A complex wrdata file: frequency and the real and imaginary parts of one vector, with its header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no response file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 5:
-        raise ModelError(f"{path}: too few rows")
-    names = lines[0].split()
-    if len(names) != 3 or names[0] != "frequency" or names[1] != names[2]:
-        raise ModelError(f"{path}: header is not 'frequency NAME NAME' of one complex vector")
-    rows = []
-    for number_line, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 3:
-            raise ModelError(f"{path}:{number_line}: expected three columns")
-        rows.append([number(field, f"{path}:{number_line}") for field in fields])
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ModelError(f"{path}: frequencies do not rise")
+    data = read_columns(path, "response", 3, 5,
+                        lambda names: len(names) == 3 and names[0] == "frequency" and names[1] == names[2],
+                        "frequency NAME NAME, one complex vector")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
