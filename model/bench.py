@@ -1,5 +1,6 @@
 """Model bench: block simulations at one corner, the parameter file, the model's figures and the channel's noise."""
 
+import importlib.util
 import math
 import os
 import re
@@ -26,7 +27,6 @@ set ngbehavior=hsa
 TIMEOUT = 600
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIZE = (15.66, 15.66)
-UNITS = {"r1": 5, "r2": 16, "r3": 20}
 HIGH_PASS_TOP = 100.0
 HIGH_PASS_ERROR = 0.03
 
@@ -74,6 +74,20 @@ def lna_capacitors(netlist):
     return units, wiring
 
 
+def resistor_units(root):
+    """Unit counts of R1, R2 and R3 from the generator of stage 2's network, so the model cannot drift from it."""
+    path = Path(root) / "ip" / "stage2_feedback.py"
+    if not path.is_file():
+        raise ModelError(f"no generator {path}")
+    spec = importlib.util.spec_from_file_location("stage2_feedback", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    units = {name: count for name, _, _, count, _ in module.CHAINS}
+    if set(units) != {"r1", "r2", "r3"}:
+        raise ModelError(f"{path}: chains {sorted(units)}, expected r1, r2 and r3")
+    return units
+
+
 def white_flicker_fit(path, frequency_range, amplitude=True):
     frequency, density = read_spectrum(path)
     inside = (frequency >= frequency_range[0]) & (frequency <= frequency_range[1])
@@ -87,8 +101,9 @@ def simulate(corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     releases = [decks.release(corner, [case], f"release_{case[0]}.sp") for case in decks.release_cases()]
-    jobs = releases + [decks.comparator(corner), decks.mismatch(corner)[-1], decks.template("lna", corner),
-                       decks.template("stage2", corner)] + decks.mismatch(corner)[:-1] + [decks.channel_noise(corner)]
+    mismatch = decks.mismatch(corner)
+    jobs = releases + [decks.comparator(corner), mismatch[-1], decks.template("lna", corner),
+                       decks.template("stage2", corner)] + mismatch[:-1] + [decks.channel_noise(corner)]
     outputs = {}
     started = time.time()
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -122,6 +137,7 @@ def parameters(corner, outputs):
     vcm_noise, vcm_error = white_flicker_fit(folder / "vcm_noise.txt", channel.BAND)
 
     resistor = get(lna_out, "unit_ohm", "lna.sp")
+    chains = resistor_units(corner["root"])
     copies = decks.MISMATCH_COPIES
     dac = np.array([table(mismatch_out, f"dac_{state}", copies, "mismatch.sp") for state in range(len(decks.DAC_STATES))])
     # sink, half cell and bits 0 to 4 from the seven states
@@ -169,7 +185,7 @@ def parameters(corner, outputs):
         },
         "amplifier_noise": amplifier,
         "stage2": {
-            "r1": UNITS["r1"] * resistor, "r2": UNITS["r2"] * resistor, "r3": UNITS["r3"] * resistor,
+            "r1": chains["r1"] * resistor, "r2": chains["r2"] * resistor, "r3": chains["r3"] * resistor,
             "dc_gain": get(lna_out, "st2_ota_dc_gain", "lna.sp"),
             "gbw": get(lna_out, "st2_ota_gbw_hz", "lna.sp"),
             "supply_1k": get(stage2_out, "st2_supply_1k", "stage2.sp"),

@@ -563,3 +563,10 @@ def test_frozen_noise_is_added_to_the_released_offset():
     assert figures["cal_yield_frozen_pct"] == pytest.approx(100 * expected, abs=1.5)
     assert figures["cal_yield_frozen_pct"] == pytest.approx(78, abs=4)
     assert draws["trimmed_frozen"] == pytest.approx(calibration.worse(released + draws["frozen"], draws["settled"]))
+
+
+def test_resistor_units_come_from_the_stage2_generator(tmp_path):
+    from model import bench
+    assert bench.resistor_units(Path(__file__).resolve().parent.parent) == {"r1": 5, "r2": 16, "r3": 20}
+    with pytest.raises(ModelError, match="no generator"):
+        bench.resistor_units(tmp_path)
