@@ -37,11 +37,11 @@ Inside the IP, cal_fsm (rtl/cal_fsm.sv) drives the analog top (ip/kelsense.sp) t
 | release | 20 + 8 | cal_search and cal_short fall; 20 cycles later cal_reset falls on a falling clock edge and the reset switches open over about 4 us; cal_done rises 8 cycles later |
 | run | | code held, cmp_clk low, cal_done high |
 
-The 20 cycles between cal_short and cal_reset let Cin charge to the electrodes' offset through electrodes of up to 100 kohm (9.8 time constants of 100 kohm and 20.5 pF). The calibration ends 109.3 us after reset release (cal_time, every corner and seed).
+The 20 cycles between cal_short and cal_reset let Cin charge to the electrodes' offset through electrodes of up to 100 kohm (9.8 time constants of 100 kohm and 20.5 pF). The calibration ends 109.3 us after reset release (cal_time in the CI run, LNA extracted, every corner and seed).
 
 ![calibration](plots/calibration.png)
 
-The bias starts within 2.3 us of the supply reaching 90 % of its value at every corner and at both ends of the supply (startup bench).
+The bias starts within 2.3 us of the supply reaching 90 % of its value at every corner and at both ends of the supply (startup testbench in the CI run, LNA extracted).
 
 ## Characteristics
 
@@ -87,7 +87,7 @@ From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/k
 | Model: smallest step of the trim DAC between adjacent codes at vout, negative where it is not monotonic (mV) | at least 0 | 4.496 | 4.12 | 5.108 | model, from block runs with the LNA extracted |
 | LNA closed-loop gain at 1 kHz, electrode resistors, bias block and stage 2 with the ADC load (dB) | 31.5 to 32.5 | 31.97 | 31.97 | 31.96 | extracted |
 
-The trim DAC's step at vout is 4.50 to 4.57, 4.12 to 4.19 and 5.11 to 5.19 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c between any two adjacent codes (model bench, the DAC simulated at all 32 codes), and its half step 2.42, 2.22 and 2.74 mV. Its reach from mid-code is -73/+68, -67/+63 and -83/+78 mV, and stage 2 settles an 8-step change of the code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (make blocks, doc/records/blocks.txt, schematic block testbenches recorded on the first cut; those blocks are unchanged since, apart from the bias start-up).
+The trim DAC's step at vout is 4.50 to 4.57, 4.12 to 4.19 and 5.11 to 5.19 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c between any two adjacent codes (model bench of the CI run, the schematic DAC simulated at all 32 codes into stage 2), and its half step 2.42, 2.22 and 2.74 mV. Its reach from mid-code is -73/+68, -67/+63 and -83/+78 mV, and stage 2 settles an 8-step change of the code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (make blocks, doc/records/blocks.txt, schematic block testbenches recorded on the first cut; those blocks are unchanged since, apart from the bias start-up).
 
 ## Offset before and after trim
 
@@ -133,11 +133,11 @@ The noise figures are from the model rows of the CI run and the others from `mak
 
 The curves are from `make plots` at tt_1v80_27c with the LNA extracted (ac, psrr, noise and calibration testbenches).
 
-The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with the feedback network's slow pole (about 0.7 s at tt_1v80_27c and ss_1v70_0c, 0.09 s at ff_1v90_70c). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration. The noise testbench integrates the whole reset configuration from 1 Hz to 100 MHz and gives 14.3, 14.2 and 15.5 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c (CI run); it counts the whole bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. The model takes kT/C of both input nodes and the amplifier's noise over the reset loop's noise bandwidth (pi/2 times its crossover) and gives 6.2, 5.8 and 6.7 mVrms. The offset row does not contain this term, because no transient can show it, and the stretch row cal_yield_frozen adds the model's figure to its draws.
+The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with the feedback network's slow pole (about 0.7 s at tt_1v80_27c and ss_1v70_0c, 0.09 s at ff_1v90_70c). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration. The noise testbench integrates the whole reset configuration from 1 Hz to 100 MHz and gives 14.3, 14.2 and 15.5 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c (CI run, LNA extracted); it counts the whole bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. The model takes kT/C of both input nodes and the amplifier's noise over the reset loop's noise bandwidth (pi/2 times its crossover) and gives 6.2, 5.8 and 6.7 mVrms (model rows of the CI run). The offset row does not contain this term, because no transient can show it, and the stretch row cal_yield_frozen adds the model's figure to its draws.
 
 ## Calibration logic
 
-cal_fsm counts cycles of clk and never delays. Its self-checking testbench (rtl/tb/cal_fsm_tb.sv in Verilator, `make logic`) puts it in a loop with a behavioural channel and comparator and checks 15,816 calibrations: untrimmed offsets from -110 to +110 mV, beyond the trim range at both ends, and around every code boundary in steps of a tenth of a step in both directions, at the trim steps of the three corners and with comparator offsets of 0, +1.7 and -2.3 mV. For each it checks the final code against one computed from the DAC and comparator directly, the rounding by the half-step cell, every trial code and its 14 cycles of settling, the schedule of every control edge, cal_done within 150 us, cal_short falling before cal_reset on a falling clock edge, and that nothing moves after cal_done. Reset pulses at twelve points during the search, the release and after cal_done restart the search, which then ends on the code of a new offset. The bench reports no failure (logic.failures = 0), and the planted fault with the settling wait one count short is caught. The reset test (rtl/tb/cal_fsm_reset_tb.sv in Icarus) holds rst_n low with every other input unknown and finds no output unknown after reset.
+cal_fsm counts cycles of clk and never delays. Its self-checking testbench (rtl/tb/cal_fsm_tb.sv in Verilator, `make logic`) puts it in a loop with a behavioural channel and comparator and checks 15,816 calibrations: untrimmed offsets from -110 to +110 mV, beyond the trim range at both ends, and around every code boundary in steps of a tenth of a step in both directions, at the trim steps of the three corners and with comparator offsets of 0, +1.7 and -2.3 mV. For each it checks the final code against one computed from the DAC and comparator directly, the rounding by the half-step cell, every trial code and its 14 cycles of settling, the schedule of every control edge, cal_done within 150 us, cal_short falling before cal_reset on a falling clock edge, and that nothing moves after cal_done. Reset pulses at twelve points during the search, the release and after cal_done restart the search, which then ends on the code of a new offset. The bench reports no failure (logic.failures = 0 in the CI run, RTL), and the planted fault with the settling wait one count short is caught. The reset test (rtl/tb/cal_fsm_reset_tb.sv in Icarus) holds rst_n low with every other input unknown and finds no output unknown after reset.
 
 The stock OpenROAD flow on sky130_fd_sc_hd (flow/run.py, flow/cal_fsm/config.mk, `make flow`) synthesises cal_fsm with the slang front end, clocks it at 1 MHz and repairs it at the kit's slowest and fastest Liberty (ss_100C_1v60 and ff_n40C_1v95, beyond the channel's 1.7 to 1.9 V and 0 to 70 C) with a 5 % derate. Each corner is then timed on its own from the routed database and its parasitics.
 
