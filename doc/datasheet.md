@@ -45,7 +45,7 @@ The bias starts within 2.3 us of the supply reaching 90 % of its value at every 
 
 ## Characteristics
 
-From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit cba757c. Each cell gives the spread at that corner over the figures that the run prints for the row: the 8 mismatch seeds (offset, cal_time, cmrr_50), the band (gain), the loops (stability), both supply ends (rows at 1.7 and 1.9 V) or the held levels of reset_gate (stability_release). Rows of one corner are stated at tt_1v80_27c only. The Netlist column gives the source: LNA extracted with the other blocks schematic, the schematic (the stability testbench splits the LNA amplifier from its network), the model, the RTL or the routed layout, and for the last row the extracted LNA alone.
+From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit 4163165. Each cell gives the spread at that corner over the figures that the run prints for the row: the 8 mismatch seeds (offset, cal_time, cmrr_50), the band (gain), the loops (stability), both supply ends (rows at 1.7 and 1.9 V) or the held levels of reset_gate (stability_release). Rows of one corner are stated at tt_1v80_27c only. The Netlist column gives the source: LNA extracted with the other blocks schematic, the schematic (the stability testbench splits the LNA amplifier from its network), the model, the RTL or the routed layout, and for the last row the extracted LNA alone.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c | Netlist |
 |---|---|---|---|---|---|
