@@ -150,7 +150,7 @@ The stock OpenROAD flow on sky130_fd_sc_hd (flow/run.py, flow/cal_fsm/config.mk,
 | worst hold slack, ss_100C_1v60 and ff_n40C_1v95 | 0.52 and 0.18 ns |
 | routing and antenna violations | 0 and 0 |
 
-From the flow row of the CI run (flow/run.py, 127 s of flow).
+From the flow row of the CI run (flow/run.py, 126 s of flow).
 
 ## Crossings of the ranges
 
