@@ -132,6 +132,11 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - offset in use with unprepared skin
      - The largest electrode impedance is 100 kohm. cal_fsm waits 20 cycles, 9.8 time constants of 100 kohm and 20.5 pF, and calibration still ends within 110 us.
      - own rows offset_100k (calibration) and stability_reset_100k (stability), with 100 kohm electrodes at every corner
+   * - U1
+     - A body electrode held at a divider of the supply puts half its ripple on both inputs as common mode.
+     - psrr_1k near its limit
+     - Stated as a condition of use in the datasheet's pins.
+     - none; psrr holds it clean
 
 Full-scale signals and the reset release
 ----------------------------------------
@@ -160,7 +165,7 @@ FC4 to FC6 were found by simulating the channel under a full-scale tone and the 
    * - FC6
      - The reset loop was read only with its switches fully on or fully off. With reset_gate held at levels across its fall, the LNA margin falls to 18 degrees at tt_1v80_27c, 8 at ss_1v70_0c and 15 at ff_1v90_70c.
      - unstable release, own row stability_release
-     - Out of reach at held levels. The partly conducting reset switch with Cf across it puts a pole and a zero (Cin + Cf + Cp)/Cf apart into the loop, and some level of any continuous fall puts them about the crossover, where they take about 73 degrees whatever the amplifier's bandwidth or the sequence of its compensation. The present network gives 10.1, 12.7 and 8.5 degrees at its worst held level, and 14.5 degrees at tt_1v80_27c with the compensation held on through the fall. The release itself is judged by the own rows release_excursion and release_settle in every calibration run.
+     - Out of reach at held levels. The partly conducting reset switch with Cf across it puts a pole and a zero (Cin + Cf + Cp)/Cf apart into the loop, and some level of any continuous fall puts them about the crossover, where they take about 73 degrees whatever the amplifier's bandwidth or the sequence of its compensation. The present network gives 10.0, 12.3 and 8.2 degrees at its worst held level (CI run of commit ef46432), and gave 14.5 degrees at tt_1v80_27c with the compensation held on through the fall, before the bias block's output sinks were cascoded. The release itself is judged by the own rows release_excursion and release_settle in every calibration run.
      - stability (pm_release_deg, own row stability_release with out_of_reach); calibration (release_excursion_mv, release_settle_us)
 
 The network with midpoint-biased pseudo-resistors
@@ -286,4 +291,4 @@ Crossings and mismatch
 
 ``make crossings`` ran every channel bench once at ss devices with 1.9 V and 0 C, ff devices with 1.7 V and 70 C, and ss and ff devices with the passives of the other extreme, with the LNA extracted (doc/records/crossings.txt). No block stopped working and no row was missed there apart from stability_release and the stretch row cmrr_50, which are listed. The offset after calibration with 10 kohm electrodes and no mismatch is 15.9 mV at ss_1v90_0c and 17.2 mV at ff_1v70_70c, the largest of the record; like the corners' offsets it comes from the charge that the extracted LNA keeps after release (see the failure note on the reset line's coupling), and it is not a row of its own because the crossings are not sign-off corners.
 
-``make mismatch`` ran calibration, cmrr, the comparator's offset and the full-scale shift over 30 seeds at each corner (doc/records/mismatch.txt). Every seed meets the offset row, with 19.7 mV at worst, and the comparator's offset sigma (0.8 to 0.9 mV) is about a third of half a trim step at vout.
+``make mismatch`` ran calibration, cmrr, the comparator's offset and the full-scale shift over 30 seeds at tt_1v80_27c, and the first three at ss_1v70_0c, before the run stopped (doc/records/mismatch.txt). The full-scale shift at ss_1v70_0c and the corner ff_1v90_70c are not recorded. Every recorded seed meets the offset row, with 11.8 and 8.4 mV at worst, and the comparator's offset sigma (0.9 and 0.8 mV) is about a third of half a trim step at vout.

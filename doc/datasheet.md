@@ -9,7 +9,7 @@ The LNA core is drawn, and every channel figure below is simulated with its extr
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | shared digital supply and ground |
-| inp, inn | input | electrodes of up to 100 kohm each, AC-coupled inside | differential EMG input |
+| inp, inn | input | electrodes of up to 100 kohm each, AC-coupled inside; the body (reference) electrode is held between the rails at a level free of supply ripple, and the testbenches hold it at vdd/2 from a clean source | differential EMG input |
 | vout | output | vdd/2 at rest | to the ADC and the comparator |
 | vmid | input | vdd/2, DC | the ADC's mid-scale reference, read only by the comparator |
 | clk | input | logic, 1 MHz | clock of cal_fsm; the comparator fires on its falling edge |
@@ -41,53 +41,60 @@ The 20 cycles between cal_short and cal_reset let Cin charge to the electrodes' 
 
 ![calibration](plots/calibration.png)
 
-The bias starts within 2.3 us of the supply reaching 90 % of its value at every corner and at both ends of the supply (startup testbench in the CI run, LNA extracted).
+The bias starts within 3.4 us of the supply reaching 90 % of its value at every corner and at both ends of the supply (startup testbench in the CI run, LNA extracted).
 
 ## Characteristics
 
-From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit 4163165. Each cell gives the spread at that corner over the figures that the run prints for the row: the 8 mismatch seeds (offset, cal_time, cmrr_50), the band (gain), the loops (stability), both supply ends (rows at 1.7 and 1.9 V) or the held levels of reset_gate (stability_release). Rows of one corner are stated at tt_1v80_27c only. The Netlist column gives the source: LNA extracted with the other blocks schematic, the schematic (the stability testbench splits the LNA amplifier from its network), the model, the RTL or the routed layout, and for the last row the extracted LNA alone.
+From the clean-clone run of `bash .ci/run` (`make check`: `signoff run signoff/kelsense.toml` and `signoff run signoff/lna.toml`) on commit ef46432. Each cell gives the spread at that corner over the figures that the run prints for the row: the 8 mismatch seeds (offset, cal_time, cmrr_50), the band (gain), the loops (stability), both supply ends (rows at 1.7 and 1.9 V) or the held levels of reset_gate (stability_release). Rows of one corner are stated at tt_1v80_27c only. The Netlist column gives the source: LNA extracted with the other blocks schematic, the schematic (the stability testbench splits the LNA amplifier from its network), the model, the RTL or the routed layout, and for the last row the extracted LNA alone.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c | Netlist |
 |---|---|---|---|---|---|
-| Gain from 20 Hz to 5 kHz (dB) | 45 to 47 | 45.88 to 45.96 | 45.84 to 45.98 | 45.9 to 46.26 | LNA extracted, other blocks schematic |
-| Input-referred noise from 10 Hz to 5 kHz, electrode noise excluded (uVrms) | at most 6 | 3.78 | 3.903 | 3.627 | LNA extracted, other blocks schematic |
-| Input-referred supply rejection at 1 kHz (dB) | at least 66 | 80.04 | 81.55 | 78.71 | LNA extracted, other blocks schematic |
-| Output offset from mid-scale after calibration, worst mismatch sample (mV) | at most 20 | 1.381 to 13.06 | 2.753 to 16.84 | 1.319 to 18.19 | LNA extracted, other blocks schematic |
+| Gain from 20 Hz to 5 kHz (dB) | 45 to 47 | 45.78 to 45.85 | 45.75 to 45.86 | 45.8 to 45.88 | LNA extracted, other blocks schematic |
+| Input-referred noise from 10 Hz to 5 kHz, electrode noise excluded (uVrms) | at most 6 | 3.781 | 3.897 | 3.631 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 1 kHz (dB) | at least 66 | 93.98 | 90.86 | 93.08 | LNA extracted, other blocks schematic |
+| Output offset from mid-scale after calibration, worst mismatch sample (mV) | at most 20 | 0.07465 to 4.776 | 1.342 to 4.69 | 1.237 to 7.681 | LNA extracted, other blocks schematic |
 | Calibration done after reset release, 1 MHz clock (us) | at most 150 | 109.3 | 109.3 | 109.3 | LNA extracted, other blocks schematic |
-| Supply current after calibration (uA) | at most 40 | 23.84 |  |  | LNA extracted, other blocks schematic |
-| Tone gain after self-calibration, whole channel with its logic, typical corner (dB) | 45 to 47 | 45.94 |  |  | LNA extracted, other blocks schematic |
-| Tone gain after self-calibration, whole channel with its logic (dB) | 45 to 47 | 45.94 | 45.95 | 45.94 | LNA extracted, other blocks schematic |
-| Phase margin in calibration: the LNA amplifier at unity feedback in reset, and the vcm buffer at its calibration load (deg) | at least 45 | 58.8 to 66.42 | 66.96 to 67.26 | 51.77 to 65.17 | schematic |
-| Phase margin of every feedback amplifier in normal operation (deg) | at least 45 | 88.26 to 92.81 | 88.49 to 93.2 | 87.92 to 92.13 | schematic |
-| Bias start-up after the supply reaches 90 % of its value (us) | at most 20 | 0 to 0.8256 | 1.6 to 2.277 | 0 to 0.4625 | LNA extracted, other blocks schematic |
-| Model integrated noise against the transistors (%) | at most 15 | 3.398 | 3.565 | 3.053 | model, from block runs with the LNA extracted |
+| Supply current after calibration (uA) | at most 40 | 24.15 |  |  | LNA extracted, other blocks schematic |
+| Tone gain after self-calibration, whole channel with its logic, typical corner (dB) | 45 to 47 | 45.88 |  |  | LNA extracted, other blocks schematic |
+| Tone gain after self-calibration, whole channel with its logic (dB) | 45 to 47 | 45.88 | 45.89 | 45.87 | LNA extracted, other blocks schematic |
+| Phase margin in calibration: the LNA amplifier at unity feedback in reset, and the vcm buffer at its calibration load (deg) | at least 45 | 60.12 to 66.64 | 67.47 to 68.19 | 53.07 to 65.42 | schematic |
+| Phase margin of every feedback amplifier in normal operation (deg) | at least 45 | 88.4 to 92.59 | 88.65 to 93.03 | 88.05 to 91.9 | schematic |
+| Bias start-up after the supply reaches 90 % of its value (us) | at most 20 | 0 to 1.352 | 1.46 to 3.422 | 0 to 0.7821 | LNA extracted, other blocks schematic |
+| Model integrated noise against the transistors (%) | at most 15 | 4.209 | 4.259 | 5.736 | model, from block runs with the LNA extracted |
 | Calibration logic, self-checking bench failures | at most 0 | 0 |  |  | RTL (Verilator and Icarus) |
 | Calibration logic, unknown outputs after reset in Icarus | at most 0 | 0 |  |  | RTL (Verilator and Icarus) |
 | Calibration logic, routing violations after the stock flow | at most 0 | 0 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
 | Calibration logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 297.4 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
 | Calibration logic, worst hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 0.1803 |  |  | routed layout (OpenROAD, sky130_fd_sc_hd) |
-| CMRR at 50 Hz under mismatch (dB) | at least 70 (stretch) | 66.55 to 67.58 | 69.83 to 83.23 | 59.04 to 59.9 | LNA extracted, other blocks schematic |
-| Input-referred supply rejection at 100 kHz (dB) | at least 40 (stretch) | 62.21 | 59.37 | 63.2 | LNA extracted, other blocks schematic |
-| Bias start-up after the supply reaches 90 % of its value, at both ends of the supply (us) | at most 20 | 0 to 1.227 | 0 to 2.277 | 0 to 0.6834 | LNA extracted, other blocks schematic |
-| Start-up switch current once the reference runs, as a share of the beta multiplier's diode branch | at most 0.01 | 8.51e-18 to 1.04e-17 | 1.106e-20 to 2.15e-20 | 1.012e-14 to 1.167e-14 | LNA extracted, other blocks schematic |
-| Input-referred supply rejection at 1 kHz, at both ends of the supply (dB) | at least 66 | 80.29 to 80.65 | 81.55 to 83.68 | 76.92 to 78.71 | LNA extracted, other blocks schematic |
+| CMRR at 50 Hz under mismatch (dB) | at least 70 (stretch) | 66.68 to 67.92 | 70.24 to 71.83 | 59.11 to 60.52 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 100 kHz (dB) | at least 40 (stretch) | 70.97 | 67.99 | 71.31 | LNA extracted, other blocks schematic |
+| Input-referred noise from 10 Hz to 5 kHz with the pseudo-resistors' thermal noise added as an estimate from the high-pass corner (uVrms) | at most 6 | 3.819 | 3.934 | 3.743 | LNA extracted, other blocks schematic |
+| Bias start-up after the supply reaches 90 % of its value, at both ends of the supply (us) | at most 20 | 0 to 2.172 | 0 to 3.422 | 0 to 1.192 | LNA extracted, other blocks schematic |
+| Start-up switch current once the reference runs, as a share of the beta multiplier's diode branch | at most 0.01 | 7.644e-18 to 9.618e-18 | 9.041e-21 to 1.996e-20 | 9.077e-15 to 1.071e-14 | LNA extracted, other blocks schematic |
+| Input-referred supply rejection at 1 kHz, at both ends of the supply (dB) | at least 66 | 90.78 to 96.48 | 90.86 to 97.91 | 88.36 to 93.08 | LNA extracted, other blocks schematic |
 | Difference between the comparator's latch outputs in the operating point of the ac bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
 | Difference between the comparator's latch outputs in the operating points of the noise bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
 | Difference between the comparator's latch outputs in the operating points of the psrr bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
 | Difference between the comparator's latch outputs in the operating points of the cmrr bench (V) | at least 1.5 | 1.8 | 1.7 | 1.9 | LNA extracted, other blocks schematic |
-| High-pass corner of the LNA, no lower than 1/(2 pi 2 s), so that Rps Cf stays under 2 s (Hz) | at least 0.08 | 0.2199 | 0.2096 | 1.496 | LNA extracted, other blocks schematic |
-| Output offset from mid-scale after calibration, electrodes of 100 kohm each (mV) | at most 20 | 2.838 | 2.906 | 3.401 | LNA extracted, other blocks schematic |
-| Shift of the output's mean under a full-scale 200 Hz tone, the last four periods of 3.5 s against four before the tone (mV) | -20 to 20 | 180.2 | 186.2 | 148.6 | LNA extracted, other blocks schematic |
-| Phase margin of the LNA amplifier in reset with reset_gate held at each level of its fall (deg) | at least 45 | 9.163 to 86.26 | 14.64 to 87.26 | 4.123 to 85.44 | schematic |
-| Phase margin in calibration with electrodes of 100 kohm each (deg) | at least 45 | 53.69 to 79.36 | 64.01 to 79.16 | 46.31 to 79.47 | schematic |
-| What is left of a charge kick on vcm from 9 to 11 s after it, against 1.5 to 3.5 s after it, RMS, whole channel in run | at most 0.5 | 0.1927 | 0.1362 | 0.2916 | LNA extracted, other blocks schematic |
+| High-pass corner of the LNA, no lower than 1/(2 pi 2 s), so that Rps Cf stays under 2 s (Hz) | at least 0.08 | 0.4305 | 0.4827 | 1.104 | LNA extracted, other blocks schematic |
+| Output offset from mid-scale after calibration, electrodes of 100 kohm each (mV) | at most 20 | 2.79 | 3.004 | 1.952 | LNA extracted, other blocks schematic |
+| Output offset from mid-scale after calibration, a rising or falling timer edge placed from 3 us before to 2.5 us after the clock edge that opens cal_reset, nominal devices (mV) | at most 20 | 1.764 to 7.016 | 1.283 to 6.852 | 1.976 to 5.413 | LNA extracted, other blocks schematic |
+| Shift of the output's mean under a full-scale 200 Hz tone, the last four periods of 3.5 s against four before the tone (mV) | -20 to 20 | -0.9331 | -0.6437 | -1.433 | LNA extracted, other blocks schematic |
+| Phase margin of the LNA amplifier in reset with reset_gate held at each level of its fall (deg) | at least 45 | 10.02 to 87.91 | 12.3 to 88.4 | 8.191 to 87.48 | schematic |
+| Fall of the LNA's reset_gate from 80 to 20 % of the supply when cal_reset opens (V/us) | 0.2 to 0.4 | 0.3016 | 0.2854 | 0.326 | LNA extracted, other blocks schematic |
+| Largest excursion of vout from its level after calibration, from the fall of cal_reset to 20 us after it (mV) | at most 20 | 5.006 | 2.384 | 4.89 | LNA extracted, other blocks schematic |
+| Time from the fall of cal_reset after which vout's means over whole clock periods stay within 2 mV of its level after calibration (us) | at most 15 | 7 | 2 | 5 | LNA extracted, other blocks schematic |
+| Phase margin in calibration with electrodes of 100 kohm each (deg) | at least 45 | 56.41 to 79.69 | 66.56 to 79.55 | 49.24 to 79.75 | schematic |
+| What is left of a charge kick on vcm from 9 to 11 s after it, against 1.5 to 3.5 s after it, RMS, whole channel in run | at most 0.5 | 0.313 | 0.1506 | 0.3004 | LNA extracted, other blocks schematic |
 | Model: share of 20,000 seeded mismatch draws whose offset after the trim is within 20 mV, with the comparator's offset, the DAC's step errors and the release step of a timer edge anywhere in its span; as a transient simulation shows it, the devices without noise (%) | at least 99 | 100 | 100 | 100 | model, from block runs with the LNA extracted |
-| Model: cal_yield with the frozen reset noise added to each draw's released offset; the noise is an upper estimate from the reset loop and decays with the feedback time constant (%) | at least 99 (stretch) | 98.06 | 98.38 | 98.75 | model, from block runs with the LNA extracted |
-| Model: largest step of the trim DAC between adjacent codes at vout, from the block simulation (mV) | at most 6 | 4.57 | 4.185 | 5.185 | model, from block runs with the LNA extracted |
-| Model: smallest step of the trim DAC between adjacent codes at vout, negative where it is not monotonic (mV) | at least 0 | 4.496 | 4.12 | 5.108 | model, from block runs with the LNA extracted |
-| LNA closed-loop gain at 1 kHz, electrode resistors, bias block and stage 2 with the ADC load (dB) | 31.5 to 32.5 | 31.97 | 31.97 | 31.96 | extracted |
+| Model: cal_yield with the frozen reset noise added to each draw's released offset; the noise is an upper estimate from the reset loop and decays with the feedback time constant (%) | at least 99 (stretch) | 99.59 | 99.8 | 99.54 | model, from block runs with the LNA extracted |
+| Model: largest step of the trim DAC between adjacent codes at vout, from the block simulation (mV) | at most 6 | 4.53 | 4.175 | 5.13 | model, from block runs with the LNA extracted |
+| Model: smallest step of the trim DAC between adjacent codes at vout, negative where it is not monotonic (mV) | at least 0 | 4.456 | 4.111 | 5.055 | model, from block runs with the LNA extracted |
+| LNA closed-loop gain at 1 kHz, electrode resistors, bias block and stage 2 with the ADC load (dB) | 31.5 to 32.5 | 31.87 | 31.88 | 31.86 | extracted |
 
-The trim DAC's step at vout is 4.50 to 4.57, 4.12 to 4.19 and 5.11 to 5.19 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c between any two adjacent codes (model bench of the CI run, the schematic DAC simulated at all 32 codes into stage 2), and its half step 2.42, 2.22 and 2.74 mV. Its reach from mid-code is -73/+68, -67/+63 and -83/+78 mV, and stage 2 settles an 8-step change of the code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (make blocks, doc/records/blocks.txt, schematic block testbenches recorded on the first cut; those blocks are unchanged since, apart from the bias start-up).
+The supply-rejection rows are measured with the body electrode held at vdd/2 from a clean source, so the supply's ripple reaches the channel through vdd alone.
+
+The trim DAC's step at vout is 4.46 to 4.53, 4.11 to 4.18 and 5.06 to 5.13 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c between any two adjacent codes (model bench of the CI run, the schematic DAC simulated at all 32 codes into stage 2), and its half step 2.40, 2.21 and 2.71 mV. Its reach from mid-code is -73/+68, -67/+63 and -83/+78 mV, and stage 2 settles an 8-step change of the code to within 1.1 mV in 4.5 to 7.8 us with the ADC load (make blocks, doc/records/blocks.txt, schematic block testbenches recorded on the first cut and not rerun since the bias block's start-up and output sinks were changed).
 
 ## Offset before and after trim
 
@@ -109,16 +116,18 @@ The model (model/, `make yield`) repeats the search over 20,000 seeded mismatch 
 
 | Corner | Before trim, mean and sigma (mV) | Before trim, worst (mV) | After trim, mean and sigma (mV) | After trim, worst (mV) | Final code, mean and sigma |
 |---|---|---|---|---|---|
-| tt_1v80_27c, 30 seeds | -5.0, 6.6 | -18.3 | 6.4, 4.4 | 20.4 (seed 17) | 16.7, 1.5 |
-| tt_1v80_27c, model | -4.2, 5.2 | -26.4 | 5.1, 3.1 | 19.0 | 16.4, 1.2 |
-| ss_1v70_0c, 30 seeds | -4.3, 6.5 | -17.0 | 4.4, 2.7 | 13.1 | 16.6, 1.7 |
-| ss_1v70_0c, model | -3.5, 5.2 | -25.4 | 4.2, 3.8 | 17.1 | 16.3, 1.3 |
-| ff_1v90_70c, 30 seeds | -6.8, 6.7 | -20.4 | 7.8, 4.6 | 17.8 | 16.7, 1.4 |
-| ff_1v90_70c, model | -5.9, 5.3 | -28.3 | 3.7, 2.4 | 16.1 | 16.6, 1.1 |
+| tt_1v80_27c, 30 seeds | -3.7, 5.4 | 13.8 | 3.8, 2.2 | 11.8 (seed 18) | 16.3, 1.2 |
+| tt_1v80_27c, model | -4.2, 5.2 | -26.5 | 2.9, 1.7 | 13.0 | 16.4, 1.2 |
+| ss_1v70_0c, 30 seeds | -3.1, 5.1 | 13.9 | 3.5, 1.7 | 8.4 (seed 30) | 16.3, 1.3 |
+| ss_1v70_0c, model | -3.5, 5.1 | -25.5 | 2.3, 1.7 | 10.1 | 16.3, 1.3 |
+| ff_1v90_70c, 30 seeds | not recorded | | | | |
+| ff_1v90_70c, model | -5.9, 5.2 | -28.4 | 2.1, 1.3 | 9.7 | 16.6, 1.1 |
 
-The 30-seed rows are `make mismatch` (doc/records/mismatch.txt), recorded with the deep n-well follower of the low-pass pair drawn, which was then taken out of the design because it broke the bias start-up at 1.9 V (the final layout differs from it only there). The model rows are `make yield` (doc/records/yield.txt, 20,000 draws) on the final layout. The offset row of the characteristics table is the final layout's, over 8 seeds. After trim the testbench gives a magnitude, and so does the model row. One seed of the 30 at tt_1v80_27c ends 0.4 mV beyond the 20 mV limit (seed 17, a timer edge early in the opening of cal_reset), while the 8 seeds of the offset row end at 16.1 mV at worst; the case is listed. In the model the step that the release leaves at vout ranges from -14.2 to +6.0 mV at tt_1v80_27c, -11.3 to +13.5 mV at ss_1v70_0c and -10.0 to +5.0 mV at ff_1v90_70c with the timer edge's time and polarity, and the model's calibration yield against 20 mV (row cal_yield) is 100 % at every corner. With the frozen reset noise added it is 98.1, 98.4 and 98.7 % (stretch row cal_yield_frozen). The model's release step is simulated without mismatch, so its spread after trim is smaller than the testbench's at ff_1v90_70c.
+The 30-seed rows are `make mismatch` (doc/records/mismatch.txt, made at commit cf06737, whose circuits and layout are those that ship). That run stopped after the comparator's offset at ss_1v70_0c, so it holds no 30-seed figures at ff_1v90_70c and no full-scale shift at ss_1v70_0c. The model rows are `make yield` (doc/records/yield.txt, 20,000 draws), and the model bench of the CI run gives the same figures. After trim the testbench gives a magnitude, and so does the model row. Every recorded seed meets the offset row's 20 mV. In the model the step that the release leaves at vout ranges from -7.6 to +3.4 mV at tt_1v80_27c, -5.7 to +6.2 mV at ss_1v70_0c and -4.6 to +4.6 mV at ff_1v90_70c with the timer edge's time and polarity, and the model's calibration yield against 20 mV (row cal_yield) is 100 % at every corner. With the frozen reset noise added it is 99.6, 99.8 and 99.5 % (stretch row cal_yield_frozen). The model's release step is simulated without mismatch.
 
-The comparator's own input offset over 30 seeds (comparator_offset, a bisection on single decisions from rest, schematic) has a sigma of 0.91, 0.80 and 0.89 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c, against half trim steps of 2.42, 2.22 and 2.74 mV at vout.
+The comparator's own input offset over 30 seeds (comparator_offset, a bisection on single decisions from rest, schematic) has a sigma of 0.91 and 0.80 mV at tt_1v80_27c and ss_1v70_0c, against half trim steps of 2.40 and 2.21 mV at vout.
+
+The histograms were drawn by `make plots` from the records of an earlier network (commit f418ef6) and have not been redrawn from the present records.
 
 ## Model
 
@@ -126,24 +135,24 @@ The model (model/) computes the channel from equations whose parameters come fro
 
 | Figure | tt_1v80_27c | ss_1v70_0c | ff_1v90_70c |
 |---|---|---|---|
-| integrated input noise, model and transistors (uVrms) | 3.91, 3.78 | 4.04, 3.90 | 3.74, 3.63 |
-| trim step at vout, smallest and largest (mV) | 4.50, 4.57 | 4.12, 4.19 | 5.11, 5.19 |
-| half step of the search (mV) | 2.42 | 2.22 | 2.74 |
-| high-pass corner (Hz) | 0.216 | 0.209 | 1.49 |
-| decay of a charge held at release (s) | 0.71 | 0.73 | 0.087 |
-| release step, without disturbance (mV) | -4.0 | +0.9 | -2.6 |
-| frozen reset noise at vout, estimate (mVrms) | 6.2 | 5.8 | 6.7 |
-| calibration yield, without and with frozen noise (%) | 100, 98.1 | 100, 98.4 | 100, 98.7 |
+| integrated input noise, model and transistors (uVrms) | 3.94, 3.78 | 4.06, 3.90 | 3.84, 3.63 |
+| trim step at vout, smallest and largest (mV) | 4.46, 4.53 | 4.11, 4.18 | 5.06, 5.13 |
+| half step of the search (mV) | 2.40 | 2.21 | 2.71 |
+| high-pass corner (Hz) | 0.427 | 0.486 | 1.10 |
+| decay of a charge held at release (s) | 0.41 | 0.38 | 0.11 |
+| release step, without disturbance (mV) | -2.0 | +0.5 | -0.3 |
+| frozen reset noise at vout, estimate (mVrms) | 6.1 | 5.8 | 6.6 |
+| calibration yield, without and with frozen noise (%) | 100, 99.6 | 100, 99.8 | 100, 99.5 |
 
-The noise figures are from the model rows of the CI run and the others from `make yield` (doc/records/yield.txt), both on the final layout. The model's noise is within 3.1 to 3.6 % of the transistors' .noise. Its trim steps come from the trim DAC simulated at all 32 codes at vout, and the planted fault that draws the DAC's MSB with the weight of bit 3 makes its smallest step negative (-32 mV), which the row trim_monotonic catches.
+The figures are from the model bench of the CI run, on the extracted LNA's block runs, and `make yield` (doc/records/yield.txt) gives the same. The model's noise is within 4.2 to 5.7 % of the transistors' .noise. Its trim steps come from the trim DAC simulated at all 32 codes at vout, and the planted fault that draws the DAC's MSB with the weight of bit 3 makes its smallest step negative (-29.2 to -35.9 mV), which the row trim_monotonic catches.
 
 ## Noise and supply rejection
 
 ![gain](plots/gain.png) ![supply rejection](plots/psrr.png) ![noise](plots/noise.png)
 
-The curves are from `make plots` at tt_1v80_27c with the LNA extracted (ac, psrr, noise and calibration testbenches).
+The curves are from `make plots` at tt_1v80_27c with the LNA extracted (ac, psrr, noise and calibration testbenches), drawn on an earlier network (commit 99991e9) and not redrawn for the present one.
 
-The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with the feedback network's slow pole (about 0.7 s at tt_1v80_27c and ss_1v70_0c, 0.09 s at ff_1v90_70c). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration. The noise testbench integrates the whole reset configuration from 1 Hz to 100 MHz and gives 14.3, 14.2 and 15.5 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c (CI run, LNA extracted); it counts the whole bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. The model takes kT/C of both input nodes and the amplifier's noise over the reset loop's noise bandwidth (pi/2 times its crossover) and gives 6.2, 5.8 and 6.7 mVrms (model rows of the CI run). The offset row does not contain this term, because no transient can show it, and the stretch row cal_yield_frozen adds the model's figure to its draws.
+The noise on the LNA inputs at the moment cal_reset opens is held on Cin and appears at vout, where it decays with the feedback network's slow pole (0.41, 0.38 and 0.11 s at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c in the model). ngspice's devices are silent in a transient, so this term is an estimate from .noise in the reset configuration. The noise testbench integrates the whole reset configuration from 1 Hz to 100 MHz and gives 14.1, 14.1 and 15.3 mVrms at vout at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c (CI run, LNA extracted); it counts the whole bandwidth and not the narrowing while the switches open slowly, so it is an upper estimate. The model takes kT/C of both input nodes and the amplifier's noise over the reset loop's noise bandwidth (pi/2 times its crossover) and gives 6.1, 5.8 and 6.6 mVrms (model rows of the CI run). The offset row does not contain this term, because no transient can show it, and the stretch row cal_yield_frozen adds the model's figure to its draws.
 
 ## Calibration logic
 
@@ -160,11 +169,11 @@ The stock OpenROAD flow on sky130_fd_sc_hd (flow/run.py, flow/cal_fsm/config.mk,
 | worst hold slack, ss_100C_1v60 and ff_n40C_1v95 | 0.52 and 0.18 ns |
 | routing and antenna violations | 0 and 0 |
 
-From the flow row of the CI run (flow/run.py, 126 s of flow).
+From the flow row of the CI run (flow/run.py, 158 s of flow).
 
 ## Crossings of the ranges
 
-`make crossings` runs every channel testbench once at the crossings that the ranges allow (benches/records.toml), with the LNA extracted and no mismatch, and records each figure with its command in doc/records/crossings.txt. The record was made with the deep n-well follower drawn, which has since been taken out.
+`make crossings` runs every channel testbench once at the crossings that the ranges allow (benches/records.toml), with the LNA extracted and no mismatch, and records each figure with its command in doc/records/crossings.txt. The record was made on an earlier network, with a deep n-well follower drawn that has since been taken out, and has not been rerun on the present one.
 
 | Figure | ss devices, 1.9 V, 0 C | ff devices, 1.7 V, 70 C | ss devices, low R and C | ff devices, high R and C |
 |---|---|---|---|---|
@@ -180,24 +189,22 @@ From the flow row of the CI run (flow/run.py, 126 s of flow).
 | CMRR at 50 Hz, 8 seeds (dB, stretch) | 71.5 | 55.4 | 66.5 | 59.8 |
 | supply current after calibration (uA) | 20.4 | 29.8 | 27.0 | 22.6 |
 
-Every row is met at the crossings except the listed stability_release and the stretch row cmrr_50, and except the start-up at ff devices with high passives and 1.9 V, where with the follower drawn the 1 us supply ramp left the LNA's bias current at about a third of its value for longer than 70 us. That case led to taking the follower out: on the final layout the same crossing starts in 4.0 us (see the failure note on start-up at that crossing). The block testbenches at the same crossings are in the same record.
+Every row is met at the crossings except the listed stability_release and the stretch row cmrr_50, and except the start-up at ff devices with high passives and 1.9 V, where with the follower drawn the 1 us supply ramp left the LNA's bias current at about a third of its value for longer than 70 us. That case led to taking the follower out, after which the same crossing started in 4.0 us (see the failure note on start-up at that crossing). The block testbenches at the same crossings are in the same record.
 
 ## Limits of the present design
 
-These are listed in signoff/pending and are not met:
+These are listed in signoff/pending. The first and the last are not met, and the 30-seed offset has no record at one corner:
 
 | Case | Figure | Run |
 |---|---|---|
-| shift of vout's mean under a full-scale 200 Hz tone (own row, at most 20 mV) | +180, +186 and +149 mV at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c after 3.5 s; larger at 1 kHz and 5 kHz | fullscale (CI run), make fullscale_band (with the follower), extracted LNA |
-| phase margin with reset_gate held at levels of its fall (own row, at least 45 degrees) | 8, 0.7 and 4 degrees | stability, LNA schematic |
-| offset after calibration over 30 seeds | 20.4 mV at tt_1v80_27c, seed 17 | make mismatch, extracted LNA with the follower drawn |
-| CMRR at 50 Hz under mismatch (stretch, at least 70 dB) | 58.8 dB worst over 8 seeds at ff_1v90_70c (CI run); 61.3, 69.3 and 58.3 dB over 30 seeds | cmrr, make mismatch, extracted LNA |
-| model yield with the frozen reset noise (stretch, at least 99 %) | 98.1, 98.4 and 98.7 % | make yield, model |
+| phase margin with reset_gate held at levels of its fall (own row, at least 45 degrees) | 10.0, 12.3 and 8.2 degrees at tt_1v80_27c, ss_1v70_0c and ff_1v90_70c | stability (CI run), LNA schematic |
+| offset after calibration over 30 seeds | not recorded at ff_1v90_70c (11.8 and 8.4 mV at worst at tt_1v80_27c and ss_1v70_0c) | make mismatch, extracted LNA |
+| CMRR at 50 Hz under mismatch (stretch, at least 70 dB) | 59.1 dB worst over 8 seeds at ff_1v90_70c and 66.7 dB at tt_1v80_27c (CI run); 66.6 dB over 30 seeds at tt_1v80_27c | cmrr, make mismatch, extracted LNA |
 
-Large EMG bursts therefore move the output's DC level by up to about 190 mV, more at the top of the band, until they stop, after which it returns with the feedback time constant (0.7 s at tt_1v80_27c). The release margin is a snapshot with the switches held partly on: the release transient, which every calibration run simulates, shows no ringing. The offset after calibration is dominated by the step that the release of cal_reset leaves when a supply edge falls inside the opening, which reaches the LNA mostly through its bias current (see the failure note on the release offset). CMRR at 50 Hz is limited at ff_1v90_70c by the LNA amplifier's own common-mode rejection through its tail (doc/design_review.rst, common-mode rejection).
+The release margin is a snapshot with the switches held partly on. The release transient, which every calibration run simulates, is judged by the own rows release_excursion and release_settle, which are met. The offset after calibration is dominated by the step that the release of cal_reset leaves when a supply edge falls inside the opening, which reaches the LNA mostly through its bias current (see the failure note on the release offset). CMRR at 50 Hz is limited at ff_1v90_70c by the LNA amplifier's own common-mode rejection through its tail (doc/design_review.rst, common-mode rejection).
 
 ## Layout
 
 ![LNA layout](plots/lna_layout.png)
 
-The LNA core (layout/lna.tcl, `make layout`) is 140,986 um2 with 6,964 fF of extracted wiring capacitance (`signoff run signoff/lna.toml` in the CI run). It passes DRC and LVS, and its closed-loop gain at 1 kHz with the real bias block and stage 2 is 31.96 to 31.97 dB at the three corners. The two reset switches on the amplifier's inputs are the same cell at mirrored positions.
+The LNA core (layout/lna.tcl, `make layout`) is 337.6 by 392.5 um (132,502 um2) with 6,416 fF of extracted wiring capacitance (`signoff run signoff/lna.toml` in the CI run). It passes DRC and LVS, and its closed-loop gain at 1 kHz with the real bias block and stage 2 is 31.86 to 31.88 dB at the three corners. The two reset switches on the amplifier's inputs are the same cell at mirrored positions. The picture is drawn by layout/plot.py from the GDS that the same run built.

@@ -14,7 +14,7 @@ Since the feedback network returns to a low-passed copy of out (see the note on 
 
 ## The present network
 
-With each pseudo-resistor a single nfet and its capacitor dividers as Cf, there is no settled node between the switches, and one reset switch runs from out to inv. The held levels give 10.1 degrees at tt_1v80_27c, 12.7 at ss_1v70_0c and 8.5 at ff_1v90_70c at worst, against 60.1, 67.2 and 53.1 degrees with the switch fully on (stability bench, schematic, `signoff sim signoff/kelsense.toml stability --corner CORNER`). With the compensation switch held on at every level of the fall, so that the reset compensation stays in while reset_gate falls, the worst level at tt_1v80_27c gives 14.5 degrees (the same bench with the amplifier's compensation gate tied to vdd).
+With each pseudo-resistor a single nfet and its capacitor dividers as Cf, there is no settled node between the switches, and one reset switch runs from out to inv. The held levels give 10.0 degrees at tt_1v80_27c, 12.3 at ss_1v70_0c and 8.2 at ff_1v90_70c at worst, against 60.1, 68.2 and 53.1 degrees with the switch fully on (stability bench, schematic, in the CI run of commit ef46432). With the compensation switch held on at every level of the fall, so that the reset compensation stays in while reset_gate falls, the worst level at tt_1v80_27c gave 14.5 degrees (the same bench with the amplifier's compensation gate tied to vdd, run before the bias block's output sinks were cascoded).
 
 The analysis of the first section holds for this loop too. A held level of the switch sets a resistance R, and the feedback factor (1 + s R Cf)/(1 + s R (Cin + Cf + Cp)) lags by up to arcsin((N - 1)/(N + 1)), about 73 degrees for N = (Cin + Cf + Cp)/Cf of about 45, wherever the loop crosses over between its pole and zero. Every level from fully on to fully off moves that pair by the ratio of the switch's resistances, so some level of any continuous fall puts the pair about the crossover, whatever the amplifier's bandwidth and whenever the compensation changes. A sequence in two steps moves the dip to the second switch's fall and does not remove it from a static sweep. The margin at held levels is therefore out of reach for this topology, and the row stability_release carries out_of_reach with the three attempts above (compensation held through the fall, compensation switch body at out, series resistor).
 
