@@ -133,10 +133,10 @@ The plan of kelsense was reviewed before design by reviewers who had no part in 
      - The largest electrode impedance is 100 kohm. cal_fsm waits 20 cycles, 9.8 time constants of 100 kohm and 20.5 pF, and calibration still ends within 110 us.
      - own rows offset_100k (calibration) and stability_reset_100k (stability), with 100 kohm electrodes at every corner
    * - U1
-     - A body electrode held at a divider of the supply puts half its ripple on both inputs as common mode.
-     - psrr_1k near its limit
-     - Stated as a condition of use in the datasheet's pins.
-     - none; psrr holds it clean
+     - A body electrode held at a supply divider puts half the ripple on both inputs as common mode.
+     - psrr_1k then rests on CMRR
+     - Condition of use in the datasheet's pins table.
+     - none; testbenches hold it clean at vdd/2
 
 Full-scale signals and the reset release
 ----------------------------------------
